@@ -1,0 +1,96 @@
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+
+DECKS = {"main": "libs.tech/klayout/tech/drc/ihp-sg13g2.drc",
+         "extra": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"}
+MINUTES = 10
+
+
+class DrcError(Exception):
+    pass
+
+
+def lay_row(gds_folder, entries, path):
+    """Cells side by side from x = 0, each (name, mirrored about its vertical axis), written as one flat cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("row")
+    x = 0
+    for name, mirrored in entries:
+        source = Path(gds_folder) / f"{name}.gds"
+        if not source.is_file():
+            raise DrcError(f"{source} is missing")
+        if layout.cell(name) is None:
+            layout.read(str(source))
+        cell = layout.cell(name)
+        width = cell.dbbox_per_layer(layout.layer(189, 4)).width() if not cell.bbox_per_layer(layout.layer(189, 4)).empty() else None
+        if width is None:
+            raise DrcError(f"{source} has no prBoundary")
+        move = db.DCplxTrans(1, 180, True, x + width, 0) if mirrored else db.DCplxTrans(x, 0)
+        top.insert(db.DCellInstArray(cell.cell_index(), move))
+        x += width
+    top.flatten(True)
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index():
+            layout.delete_cell(cell.cell_index())
+    layout.write(str(path))
+    return "row"
+
+
+def run_deck(kit_folder, deck, gds, top, report, log):
+    command = ["klayout", "-b", "-zz", "-r", str(kit_folder / DECKS[deck]), "-rd", f"input={gds}", "-rd", f"topcell={top}",
+               "-rd", f"report={report}", "-rd", f"log={log}", "-rd", "run_mode=flat", "-rd", "threads=1"]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=MINUTES * 60)
+    except FileNotFoundError:
+        raise DrcError("klayout is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise DrcError(f"the {deck} deck ran past {MINUTES} minutes") from None
+    if done.returncode != 0:
+        raise DrcError(f"the {deck} deck failed ({done.returncode}): {done.stderr.strip()[-400:]}")
+    return read_report(report, top)
+
+
+def read_report(report, top):
+    """Markers by rule, from a KLayout report database; a missing or foreign report is an error."""
+    try:
+        root = ElementTree.parse(report).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise DrcError(f"no readable report {report}: {error}") from None
+    if root.findtext("top-cell") != top or root.find("items") is None:
+        raise DrcError(f"{report} is no report on {top}")
+    return Counter(item.findtext("category", "").strip("'\"") for item in root.iterfind("items/item"))
+
+
+def check(gds, top, folder):
+    """Markers by rule of the kit's main and extra decks on one cell of a GDS file."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise DrcError(f"the kit is not installed at {kit}")
+    folder, gds = Path(folder).resolve(), Path(gds).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    found = Counter()
+    for deck in DECKS:
+        found += run_deck(kit, deck, gds, top, folder / f"{deck}.lyrdb", folder / f"{deck}.log")
+    return found
+
+
+def main(argv):
+    gds_folder, folder, names = argv[0], Path(argv[1]), argv[2:]
+    folder.mkdir(parents=True, exist_ok=True)
+    top = lay_row(gds_folder, [(name, at % 2 == 1 and name == "yo_tap") for at, name in enumerate(names)], folder / "row.gds")
+    found = check(folder / "row.gds", top, folder)
+    for rule, count in sorted(found.items()):
+        print(f"{rule} {count}")
+    print(f"markers {sum(found.values())}")
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,307 @@
+import re
+from collections import Counter, defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+from .parse import StickError
+from .rules import kit_folder
+
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+LAYERS = {
+    "activ": "Activ.drawing",
+    "poly": "GatPoly.drawing",
+    "psd": "pSD.drawing",
+    "nwell": "NWell.drawing",
+    "thick": "ThickGateOx.drawing",
+    "cont": "Cont.drawing",
+    "metal1": "Metal1.drawing",
+    "metal1_pin": "Metal1.pin",
+    "metal1_text": "Metal1.text",
+    "via1": "Via1.drawing",
+    "metal2": "Metal2.drawing",
+    "metal2_pin": "Metal2.pin",
+    "metal2_text": "Metal2.text",
+    "boundary": "prBoundary.boundary",
+}
+SUPPLIES = ("VDD", "VSS")
+
+
+def kit_layers(kit):
+    """(layer, datatype) of each layer we draw, from the kit's layer properties."""
+    path = kit_folder(kit) / LAYER_PROPERTIES
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StickError(path, 0, f"cannot read the layer properties: {error.strerror}") from None
+    found = {name: (int(layer), int(datatype)) for name, layer, datatype in
+             re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>", text)}
+    missing = [name for name in LAYERS.values() if name not in found]
+    if missing:
+        raise StickError(path, 0, f"the kit has no layer {', '.join(missing)}")
+    return {key: found[name] for key, name in LAYERS.items()}
+
+
+class Drawn:
+    """A compiled cell: its shapes by layer and the Metal1 and Metal2 of each net."""
+
+    def __init__(self, stick, template, rules, layers):
+        self.stick, self.template, self.rules, self.layers = stick, template, rules, layers
+        self.width = stick.sites * template.site_width
+        self.height = stick.height * template.height
+        self.shapes = defaultdict(db.Region)
+        self.nets = {"metal1": defaultdict(db.Region), "metal2": defaultdict(db.Region)}
+        self.labels = []
+        self.pins = {}
+
+    def fail(self, line, message):
+        raise StickError(self.stick.path, line, message)
+
+    def add(self, layer, box, net=None):
+        self.shapes[layer].insert(box)
+        if net and layer in self.nets:
+            self.nets[layer][net].insert(box)
+
+    # BANDS
+
+    def rails(self):
+        """(net, y) of each rail, bottom first."""
+        h = self.template.height
+        names = ["VSS", "VDD", "VSS"] if self.stick.height == 2 else ["VSS", "VDD"]
+        return [(name, level * h) for level, name in enumerate(names)]
+
+    def bands(self, kind):
+        t, h = self.template, self.template.height
+        low = {"nmos": t.nmos_band, "pmos": t.pmos_band, "psd": t.psd_band}[kind]
+        if self.stick.height == 1:
+            return [low]
+        return [low, (2 * h - low[1], 2 * h - low[0])]
+
+    # DEVICES
+
+    def uses(self):
+        counted = Counter()
+        for row in self.stick.rows:
+            counted.update(row.nets[::2])
+        for column in self.stick.columns:
+            counted[column.gate] += 1
+        for item in self.stick.wires + self.stick.vias + self.stick.pins:
+            counted[item.net] += 1
+        return counted
+
+    def devices(self):
+        r, t = self.rules, self.template
+        length, uses = t.length, self.uses()
+        contacted_pitch = length + 2 * r["Cnt_f"] + r["Cnt_a"]
+        plain_pitch = length + max(r["Gat_b"], r["Gat_b1"])
+        end_contacted = r["Cnt_f"] + r["Cnt_a"] + r["Cnt_c"]
+        edge = -(-r["Act_b"] // 2 // self.template.grid) * self.template.grid
+        spans = defaultdict(list)
+        for row in self.stick.rows:
+            top = row.bottom + row.width
+            if not any(low <= row.bottom and top <= high for low, high in self.bands(row.kind)):
+                self.fail(row.line, f"row '{row.name}' lies outside the template's {row.kind.upper()} band")
+            if row.width < r["Act_a"]:
+                self.fail(row.line, f"row '{row.name}' width {row.width / 1000} um is below Act.a ({r['Act_a'] / 1000} um)")
+            columns = []
+            for name in row.nets[1::2]:
+                column = self.stick.column(name)
+                if column is None:
+                    self.fail(row.line, f"row '{row.name}' names no column '{name}'")
+                columns.append(column)
+            if any(b.x <= a.x for a, b in zip(columns, columns[1:])):
+                self.fail(row.line, f"row '{row.name}' lists its columns out of left-to-right order")
+            contacted = [uses[net] > 1 or net in SUPPLIES for net in row.nets[::2]]
+            if any(contacted) and row.width < r["Cnt_a"] + 2 * r["Cnt_c"]:
+                self.fail(row.line, f"row '{row.name}' width {row.width / 1000} um is below Cnt.a plus twice Cnt.c "
+                                    f"({(r['Cnt_a'] + 2 * r['Cnt_c']) / 1000} um) for its contacts")
+            for at, (a, b) in enumerate(zip(columns, columns[1:])):
+                needed = contacted_pitch if contacted[at + 1] else plain_pitch
+                if b.x - a.x < needed:
+                    self.fail(row.line, f"columns '{a.name}' and '{b.name}' are {(b.x - a.x) / 1000} um apart, "
+                                        f"below {needed / 1000} um for {'a contact' if contacted[at + 1] else 'two gates'}")
+            left = columns[0].x - length // 2 - (end_contacted if contacted[0] else r["Act_c"])
+            right = columns[-1].x + length // 2 + (end_contacted if contacted[-1] else r["Act_c"])
+            if left < edge or right > self.width - edge:
+                self.fail(row.line, f"row '{row.name}' comes closer than Act.b/2 to the cell edge")
+            self.add("activ", db.Box(left, row.bottom, right, top))
+            grid = self.template.grid
+            centres = [left + r["Cnt_c"] + r["Cnt_a"] // 2] + [(a.x + b.x) // 2 // grid * grid for a, b in zip(columns, columns[1:])] \
+                + [right - r["Cnt_c"] - r["Cnt_a"] // 2]
+            for net, x, wanted in zip(row.nets[::2], centres, contacted):
+                if wanted:
+                    self.diffusion_contacts(net, x, row.bottom, top)
+            for column in columns:
+                spans[column.name] += [row.bottom - r["Gat_c"], top + r["Gat_c"]]
+        for column in self.stick.columns:
+            self.gate(column, spans[column.name])
+
+    def contact_stack(self, low, high):
+        """Centres of contacts that fit between low and high with Cnt.b spacing, centred."""
+        r = self.rules
+        step = r["Cnt_a"] + r["Cnt_b"]
+        count = (high - low - r["Cnt_a"]) // step + 1
+        start = low + (high - low - (count - 1) * step - r["Cnt_a"]) // 2 + r["Cnt_a"] // 2
+        start -= start % self.template.grid
+        return [start + n * step for n in range(count)]
+
+    def diffusion_contacts(self, net, x, bottom, top):
+        r, half = self.rules, self.rules["Cnt_a"] // 2
+        ys = self.contact_stack(bottom + r["Cnt_c"], top - r["Cnt_c"])
+        for y in ys:
+            self.add("cont", db.Box(x - half, y - half, x + half, y + half))
+        low, high = ys[0] - half - r["M1_c1"], ys[-1] + half + r["M1_c1"]
+        if net in SUPPLIES:
+            rail = min((y for name, y in self.rails() if name == net), key=lambda y: abs(y - (low + high) // 2))
+            low, high = min(low, rail), max(high, rail)
+        w = self.template.wire_width // 2
+        self.add("metal1", db.Box(x - w, low, x + w, high), net)
+
+    def gate(self, column, span):
+        r, t = self.rules, self.template
+        if not span and not column.contacts:
+            self.fail(column.line, f"column '{column.name}' crosses no row and has no contact")
+        pad = r["Cnt_a"] // 2 + r["Cnt_d"]
+        ends = span + [y - pad for y in column.contacts] + [y + pad for y in column.contacts]
+        edge = r["Gat_b"] // 2
+        if column.x - t.length // 2 < edge or column.x + t.length // 2 > self.width - edge:
+            self.fail(column.line, f"column '{column.name}' comes closer than Gat.b/2 to the cell edge")
+        self.add("poly", db.Box(column.x - t.length // 2, min(ends), column.x + t.length // 2, max(ends)))
+        half, w = r["Cnt_a"] // 2, t.wire_width // 2
+        for y in column.contacts:
+            self.add("poly", db.Box(column.x - pad, y - pad, column.x + pad, y + pad))
+            self.add("cont", db.Box(column.x - half, y - half, column.x + half, y + half))
+            self.add("metal1", db.Box(column.x - w, y - half - r["M1_c1"], column.x + w, y + half + r["M1_c1"]), column.gate)
+
+    # WIRING
+
+    def wires(self):
+        r = self.rules
+        for wire in self.stick.wires:
+            layer = wire.layer
+            least = r["M1_a"] if layer == "metal1" else r["M2_a"] if "M2_a" in r.table else r["Mn_a"]
+            width = wire.width or (self.template.wire_width if layer == "metal1" else least)
+            if width < least:
+                self.fail(wire.line, f"wire width {width / 1000} um is below the {layer} minimum {least / 1000} um")
+            if width % (2 * self.template.grid):
+                self.fail(wire.line, f"wire width {width / 1000} um puts its edges off the grid")
+            half = width // 2
+            points = wire.points if len(wire.points) > 1 else wire.points * 2
+            for (x0, y0), (x1, y1) in zip(points, points[1:]):
+                box = db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+                self.add(layer, box, wire.net)
+        for via in self.stick.vias:
+            half = r["V1_a"] // 2
+            self.add("via1", db.Box(via.x - half, via.y - half, via.x + half, via.y + half))
+            cover1 = half + r["V1_c1"]
+            self.add("metal1", db.Box(via.x - cover1, via.y - cover1, via.x + cover1, via.y + cover1), via.net)
+            cover2 = half + r["M2_c1"]
+            self.add("metal2", db.Box(via.x - cover2, via.y - cover2, via.x + cover2, via.y + cover2), via.net)
+
+    def ties(self):
+        r, t = self.rules, self.template
+        half, c = t.tie_height // 2, r["Cnt_a"] // 2
+        for tie in self.stick.ties:
+            # Keep ties NW.e1 inside the sides, so that a tap can end a row.
+            edge = max(r["NW_e1"], r["TGO_a"], r["Act_b"] // 2)
+            # Ties of two rows that share a rail lie whole sites apart: they must merge or keep Act.b.
+            if 0 < (self.width - 2 * edge) % t.site_width > t.site_width - r["Act_b"]:
+                self.fail(tie.line, "ties of two rows that share this rail would come closer than Act.b")
+            # Put tie contacts on site edges: ties of two rows that share a rail then meet contact on contact.
+            first = -(-(edge + r["Cnt_c"] + c) // t.site_width)
+            xs = [k * t.site_width for k in range(first, self.width // t.site_width + 1)
+                  if k * t.site_width + c + r["Cnt_c"] <= self.width - edge]
+            if not xs:
+                self.fail(tie.line, f"the cell is too narrow for a {tie.net} tie with a contact on a site edge")
+            for net, y in self.rails():
+                if net != tie.net:
+                    continue
+                self.add("activ", db.Box(edge, y - half, self.width - edge, y + half))
+                if net == "VSS":
+                    self.add("psd", db.Box(0, y - t.tie_psd_height // 2, self.width, y + t.tie_psd_height // 2))
+                for x in xs:
+                    self.add("cont", db.Box(x - c, y - c, x + c, y + c))
+
+    def frame(self):
+        t, w = self.template, self.width
+        for net, y in self.rails():
+            self.add("metal1", db.Box(0, y - t.rail_width // 2, w, y + t.rail_width // 2), net)
+        if self.stick.height == 1:
+            self.add("nwell", db.Box(0, t.nwell_bottom, w, self.height + t.nwell_past_top))
+        else:
+            self.add("nwell", db.Box(0, t.nwell_bottom, w, self.height - t.nwell_bottom))
+        for low, high in self.bands("psd"):
+            self.add("psd", db.Box(0, low, w, high))
+        self.add("thick", db.Box(0, -t.thick_past_edge, w, self.height + t.thick_past_edge))
+        self.add("boundary", db.Box(0, 0, w, self.height))
+
+    # NETS AND PINS
+
+    def check_nets(self):
+        for layer, nets in self.nets.items():
+            names = sorted(nets)
+            for n, a in enumerate(names):
+                for b in names[n + 1:]:
+                    touching = nets[a].merged().interacting(nets[b].merged())
+                    if not touching.is_empty():
+                        box = touching.bbox()
+                        line = next((item.line for item in self.stick.wires + self.stick.pins if item.net in (a, b)), 0)
+                        self.fail(line, f"{layer} of nets {a} and {b} touch near "
+                                        f"({box.left / 1000}, {box.bottom / 1000}): a short")
+
+    def place_pins(self):
+        t = self.template
+        low, high = (t.metal1_y(track) for track in t.pin_tracks)
+        for pin in self.stick.pins:
+            if pin.net in SUPPLIES:
+                self.fail(pin.line, f"{pin.net} is a rail and needs no pin statement")
+            if pin.net in self.pins:
+                self.fail(pin.line, f"pin {pin.net} given twice")
+            metal = self.nets["metal1"].get(pin.net)
+            if metal is None:
+                self.fail(pin.line, f"pin {pin.net} names a net with no Metal1 in the cell")
+            on_track = (pin.x - t.metal2_offset) % t.metal2_pitch == 0 and (pin.y - t.metal1_offset) % t.metal1_pitch == 0
+            if not on_track or not low <= pin.y <= high:
+                self.fail(pin.line, f"pin {pin.net} at ({pin.x / 1000}, {pin.y / 1000}) is not a Metal2 track crossing "
+                                    f"on Metal1 tracks {t.pin_tracks[0]} to {t.pin_tracks[1]}")
+            if not metal.merged().interacting(db.Region(db.Box(pin.x - 1, pin.y - 1, pin.x + 1, pin.y + 1))).is_empty():
+                self.pins[pin.net] = pin
+                self.labels.append(("metal1_text", pin.net, pin.x, pin.y))
+            else:
+                self.fail(pin.line, f"pin {pin.net} at ({pin.x / 1000}, {pin.y / 1000}) is not on the net's Metal1")
+        for net, y in self.rails():
+            if not any(label[1] == net for label in self.labels):
+                self.labels.append(("metal1_text", net, self.width // 2, y))
+
+    def build(self):
+        self.frame()
+        self.devices()
+        self.wires()
+        self.ties()
+        self.check_nets()
+        self.place_pins()
+        return self
+
+    # OUTPUT
+
+    def cell(self, layout):
+        top = layout.create_cell(self.stick.name)
+        for key, region in self.shapes.items():
+            top.shapes(layout.layer(*self.layers[key])).insert(region.merged())
+        pins = layout.layer(*self.layers["metal1_pin"])
+        for net in list(self.pins) + list(SUPPLIES):
+            top.shapes(pins).insert(self.nets["metal1"][net].merged())
+        for key, net, x, y in self.labels:
+            top.shapes(layout.layer(*self.layers[key])).insert(db.Text(net, db.Trans(x, y)))
+        return top
+
+    def write_gds(self, path):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        self.cell(layout)
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(path))
+
+
+def compile_stick(stick, template, rules, kit):
+    return Drawn(stick, template, rules, kit_layers(kit)).build()
