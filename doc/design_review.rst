@@ -1,0 +1,168 @@
+=============
+Design review
+=============
+
+This table keeps the findings of the review of the architecture, as listed in
+*Design review of the architecture*, sections "Serious findings" and "Minor
+findings". Each row gives the failing case, its severity, the fix we made in
+*yokedrail architecture*, and the test or run that covers it. A row whose test
+is not built yet names the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One switching gate gives about 9 fC of mirrored charge in a 0.4 ns
+       pulse, and a SENSE node of about 100 fF filters it below a 10 uA trip.
+       A ripple of lone gates (00 + 00 then 01 + 01) never raises BUSY, so
+       DONE follows the request alone and a stale sum is captured.
+     - serious
+     - We pre-bias SENSE and add the same current to the reference, clamp the
+       comparison node and size the mirror ratio so that one gate on a fully
+       loaded SENSE net raises BUSY. DONE is also judged against the logic
+       outputs.
+     - The cscd_one_gate bench of yo_cscd (peak over trip at least 2, at
+       least one BUSY pulse), its cscd_chain bench and single-bit ripple
+       vectors at ss in the demonstrator bench yo_demo_add2. They are not
+       built yet and are listed in signoff/pending.
+   * - R2
+     - In the return to zero the CVSL logic holds and draws no current, so
+       DONE could fall only through a request stage too small to trip the
+       sensor. The second register never clears and the pipeline stops after
+       one result.
+     - serious
+     - DONE is cleared as soon as REQ falls, so nothing is sensed in the
+       return to zero. The request stage fires on a rising REQ only and
+       injects a stated charge.
+     - The cscd_req_only bench of yo_cscd. It is not built yet and is listed
+       in signoff/pending.
+   * - R3
+     - CVSL outputs hold through the spacer, so the carry C-element of the
+       second register keeps its value and the second vector is never
+       captured. The zero-delay Verilog model hides this.
+     - serious
+     - Every rail pair entering the second register (S0, S1 and the carry)
+       passes a DONE gate, six gates in all.
+     - The ``[[fault]]`` entry for the carry bypass, which the demonstrator
+       bench yo_demo_add2 must catch. Neither is built yet, and both are
+       listed in signoff/pending.
+   * - R4
+     - With 32 gates on one sensor the summed 1/t tail falls below the trip
+       only after 1.3 ns, and a comparison node pulled to 0 V needs about
+       16 fC to recover. DONE lag comes to about 4.5 to 4.8 ns at tt and
+       10 ns at ss, against limits of 3 ns and 6 ns.
+     - serious
+     - The design point is 16 sensed gates a sensor, and the comparison node
+       is clamped. The lag row is stated for a burst of that many gates
+       switching together, and idle is measured 1 us after the last
+       transition.
+     - The cscd_burst and cscd_idle benches of yo_cscd. They are not built
+       yet and are listed in signoff/pending.
+   * - R5
+     - A trip band of 5 to 20 uA allows a trip above one gate's peak current.
+       The comparator integrates charge, so a step bench with a 10 ns window
+       reads 17% high and a 200 ns ramp reads 38% high.
+     - serious
+     - The reference is a replica of one CVSL mirror branch, so the trip
+       tracks gate current, and the one-gate ratio row replaces the band. The
+       trip is the DC transfer point of a slow sweep, and the step bench uses
+       a window of at least 100 ns.
+     - The cscd_trip bench of yo_cscd, which compares the two trips within
+       5%. It is not built yet and is listed in signoff/pending.
+   * - R6
+     - In every held state of the sensor DONE already equals REQ, so a strike
+       flips nothing and a fixed bisection returns its upper bound. The kit
+       latch at 1.2 V, searched over a range chosen for 3.3 V nodes, returns
+       its lower bound.
+     - serious
+     - Both bounds are simulated first, and a node outside them is recorded
+       as above or below, never as a value. Each cell has its own bounds, and
+       sensor strikes also land inside the evaluation window, where a DONE
+       rise before the logic current ends is a failure.
+     - The upset study and its own tests, which cover both end cases and the
+       least-charge pick in both orders. The study is not built yet and is
+       listed in signoff/pending.
+   * - R7
+     - The stage budgets add to at least 65 minutes on a 2-core machine,
+       which is over the CI limit.
+     - serious
+     - Budgets are stated in core-minutes, with characterisation at 40, the
+       upset study at 15 and the demonstrator at 3 minutes a corner. CVSL arcs
+       measure both outputs in one run, and CI prints each stage's wall time.
+     - The characteriser and the stage times that CI prints. They are not
+       built yet and are listed in signoff/pending.
+   * - R8
+     - With 20% and 80% slew thresholds the upper point (2.64 V at tt,
+       2.40 V at ss) lies on the part of a CVSL rising edge that creeps as
+       VDDV recharges. There a 5% change in time is a 2 mV change in level,
+       so slews cannot re-simulate within tolerance.
+     - serious
+     - Slew thresholds are 30% and 70%, and arcs start from a settled
+       operating point. The cvsl_level row keeps the CVSL high level 1 ns
+       after an edge at least 0.3 V above the upper threshold at every corner.
+     - The characteriser and the cvsl_level bench. They are not built yet and
+       are listed in signoff/pending.
+   * - R9
+     - CVSL outputs drive static C-elements and completion gates, whose PMOS
+       then sit at a Vsg of about 0.6 V. The library also has no OR cell for
+       the rail-pair tests.
+     - minor
+     - The DONE gates are yo_dcvs_and2 cells, which are CVSL without the
+       mirror and swing fully, so the second register sees full swing. A
+       static yo_nor2 tests the rail pairs.
+     - The logic benches of yo_dcvs_and2 and yo_nor2 and the demonstrator
+       bench yo_demo_add2. They are not built yet and are listed in
+       signoff/pending.
+   * - R10
+     - A CVSL gate fed with spacer inputs at power-up, or at a DC operating
+       point, can sit in its symmetric state. The next level then conducts
+       through both trees, about 66 uA a gate.
+     - minor
+     - Benches start from a ramped supply, the reset sequence and one valid
+       token. Cell vectors hold the spacer for a long time at ss.
+     - The benches of yo_cvsl_and2 and yo_cscd and the demonstrator bench
+       yo_demo_add2. They are not built yet and are listed in
+       signoff/pending.
+   * - R11
+     - Sign-off would not judge yo_fill, yet the template acceptance needs the
+       abutment array of inverter, tap and fill clean in the kit's DRC.
+     - minor
+     - yo_fill is listed as a cell with no logic, and the abutment array is
+       listed as a cell of its own.
+     - Sign-off lists yo_fill and yo_tap with the bench tie_cells as their
+       reason. It lists yo_abut_array as a cell of its own with
+       ``row = false``, so the kit's DRC judges it.
+   * - R12
+     - The tap checkerboard can leave no two-row gap wide enough for the
+       double-height sensor.
+     - minor
+     - yo_cscd carries its own ties, and the tap distance is derived from
+       LU.a and LU.b.
+     - This finding is partly covered. yo_tap ends a row on its own because its ties sit
+       0.62 um (NW.e1) inside its sides, and template/template.toml sets the
+       tap distance to 36 um. The sensor's own ties are not built yet and are
+       listed in signoff/pending.
+   * - R13
+     - The ORFS platform's track file swaps the Metal1 and Metal2 pitches, the
+       tracks next to the rails cannot hold a pin, and a contacted poly pitch
+       of about 0.83 um does not land gate contacts on Metal2 tracks.
+     - minor
+     - template/tracks.tcl states the tracks, and the platform file is never
+       sourced. Gates with a pin sit on a 0.96 um pitch.
+     - tests/test_template.py reads template/tracks.tcl in OpenROAD and checks
+       the Metal1 and Metal2 pitch and offset. The stick compiler rejects a
+       pin statement that does not name a Metal2 track crossing on the Metal1
+       pin tracks, so gate pins sit on Metal2 tracks.
+
+Open
+====
+
+Each finding whose test or run is not built yet, R1 to R10 and the sensor's
+own ties of R12, has a row of its own in signoff/pending, named
+``plan:review:`` followed by the finding.

@@ -1,0 +1,27 @@
+# yokedrail
+
+yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing completion detection of the Manitoba thesis (A Novel Current-Sensing Completion-Detection Circuit Adapted to the Micropipeline Methodology). Every transistor is an sg13_hv_nmos or sg13_hv_pmos, and every cell sits on a row template of our own.
+
+## Use
+
+    make          # builds every view: template files, layouts, LEF, schematics
+    make test     # runs the tests, then signoff run on what was built
+
+`make` needs Python 3.11 (Debian's python3.11 and python3.11-venv) and the kit under `$PDK_ROOT` (default /opt/pdk). It makes two virtual environments: `.venv` for our own tools and `.venv-hdl21` for the schematics, which are written in Hdl21 with ihp-hdl21. `make views` copies freshly built views over the committed ones after a change to their sources.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, logic, Liberty and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints.
+
+## Layout
+
+| path | contents |
+|---|---|
+| cells/CELL/ | stick file of each cell |
+| template/ | template numbers, site LEF, routing tracks |
+| yokedrail/ | the Python package: stick compiler, template writer, schematics |
+| lef/, spice/, verilog/ | committed views |
+| benches/ | SPICE decks |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | pytest, with tests/cases (our inputs) and tests/fixtures (inputs from elsewhere) |
+| doc/ | template, stick format, design review |
