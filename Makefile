@@ -2,8 +2,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
-STICKS := $(wildcard cells/*/*.stick)
 LIBRARY := yo_inv_x1 yo_tap yo_fill
+STICKS := $(foreach cell,$(LIBRARY),cells/$(cell)/$(cell).stick)
 BUILT := build/views
 
 .PHONY: all views test signoff clean

@@ -84,7 +84,7 @@ def check(gds, top, folder):
 def main(argv):
     gds_folder, folder, names = argv[0], Path(argv[1]), argv[2:]
     folder.mkdir(parents=True, exist_ok=True)
-    top = lay_row(gds_folder, [(name, at % 2 == 1 and name == "yo_tap") for at, name in enumerate(names)], folder / "row.gds")
+    top = lay_row(gds_folder, [(name, at == len(names) - 1) for at, name in enumerate(names)], folder / "row.gds")
     found = check(folder / "row.gds", top, folder)
     for rule, count in sorted(found.items()):
         print(f"{rule} {count}")

@@ -53,14 +53,16 @@ class Drawn:
         self.nets = {"metal1": defaultdict(db.Region), "metal2": defaultdict(db.Region)}
         self.labels = []
         self.pins = {}
+        self.sources = []
 
     def fail(self, line, message):
         raise StickError(self.stick.path, line, message)
 
-    def add(self, layer, box, net=None):
+    def add(self, layer, box, net=None, line=0):
         self.shapes[layer].insert(box)
         if net and layer in self.nets:
             self.nets[layer][net].insert(box)
+            self.sources.append((layer, net, box, line))
 
     # BANDS
 
@@ -130,7 +132,7 @@ class Drawn:
                 + [right - r["Cnt_c"] - r["Cnt_a"] // 2]
             for net, x, wanted in zip(row.nets[::2], centres, contacted):
                 if wanted:
-                    self.diffusion_contacts(net, x, row.bottom, top)
+                    self.diffusion_contacts(net, x, row.bottom, top, row.line)
             for column in columns:
                 spans[column.name] += [row.bottom - r["Gat_c"], top + r["Gat_c"]]
         for column in self.stick.columns:
@@ -145,7 +147,7 @@ class Drawn:
         start -= start % self.template.grid
         return [start + n * step for n in range(count)]
 
-    def diffusion_contacts(self, net, x, bottom, top):
+    def diffusion_contacts(self, net, x, bottom, top, line):
         r, half = self.rules, self.rules["Cnt_a"] // 2
         ys = self.contact_stack(bottom + r["Cnt_c"], top - r["Cnt_c"])
         for y in ys:
@@ -155,7 +157,7 @@ class Drawn:
             rail = min((y for name, y in self.rails() if name == net), key=lambda y: abs(y - (low + high) // 2))
             low, high = min(low, rail), max(high, rail)
         w = self.template.wire_width // 2
-        self.add("metal1", db.Box(x - w, low, x + w, high), net)
+        self.add("metal1", db.Box(x - w, low, x + w, high), net, line)
 
     def gate(self, column, span):
         r, t = self.rules, self.template
@@ -171,7 +173,7 @@ class Drawn:
         for y in column.contacts:
             self.add("poly", db.Box(column.x - pad, y - pad, column.x + pad, y + pad))
             self.add("cont", db.Box(column.x - half, y - half, column.x + half, y + half))
-            self.add("metal1", db.Box(column.x - w, y - half - r["M1_c1"], column.x + w, y + half + r["M1_c1"]), column.gate)
+            self.add("metal1", db.Box(column.x - w, y - half - r["M1_c1"], column.x + w, y + half + r["M1_c1"]), column.gate, column.line)
 
     # WIRING
 
@@ -189,14 +191,14 @@ class Drawn:
             points = wire.points if len(wire.points) > 1 else wire.points * 2
             for (x0, y0), (x1, y1) in zip(points, points[1:]):
                 box = db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-                self.add(layer, box, wire.net)
+                self.add(layer, box, wire.net, wire.line)
         for via in self.stick.vias:
             half = r["V1_a"] // 2
             self.add("via1", db.Box(via.x - half, via.y - half, via.x + half, via.y + half))
             cover1 = half + r["V1_c1"]
-            self.add("metal1", db.Box(via.x - cover1, via.y - cover1, via.x + cover1, via.y + cover1), via.net)
+            self.add("metal1", db.Box(via.x - cover1, via.y - cover1, via.x + cover1, via.y + cover1), via.net, via.line)
             cover2 = half + r["M2_c1"]
-            self.add("metal2", db.Box(via.x - cover2, via.y - cover2, via.x + cover2, via.y + cover2), via.net)
+            self.add("metal2", db.Box(via.x - cover2, via.y - cover2, via.x + cover2, via.y + cover2), via.net, via.line)
 
     def ties(self):
         r, t = self.rules, self.template
@@ -238,16 +240,20 @@ class Drawn:
     # NETS AND PINS
 
     def check_nets(self):
+        """Refuse Metal1 or Metal2 of two nets that touch, naming the later statement of the two."""
         for layer, nets in self.nets.items():
-            names = sorted(nets)
-            for n, a in enumerate(names):
-                for b in names[n + 1:]:
-                    touching = nets[a].merged().interacting(nets[b].merged())
-                    if not touching.is_empty():
-                        box = touching.bbox()
-                        line = next((item.line for item in self.stick.wires + self.stick.pins if item.net in (a, b)), 0)
-                        self.fail(line, f"{layer} of nets {a} and {b} touch near "
-                                        f"({box.left / 1000}, {box.bottom / 1000}): a short")
+            merged = {net: region.merged() for net, region in nets.items()}
+            for source_layer, net, box, line in self.sources:
+                if source_layer != layer:
+                    continue
+                for other, region in merged.items():
+                    if other == net or region.interacting(db.Region(box)).is_empty():
+                        continue
+                    touch = (region.sized(1) & db.Region(box)).bbox()
+                    earlier = min((entry[3] for entry in self.sources if entry[0] == layer and entry[1] == other
+                                   and not db.Region(entry[2]).interacting(db.Region(box)).is_empty()), default=0)
+                    self.fail(max(line, earlier), f"{layer} of nets {net} and {other} touch near "
+                                                  f"({touch.left / 1000}, {touch.bottom / 1000}): a short")
 
     def place_pins(self):
         t = self.template

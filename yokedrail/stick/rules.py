@@ -67,7 +67,7 @@ class Template:
         self.metal1_pitch = self.um("metal1", "pitch")
         self.metal1_offset = self.um("metal1", "offset")
         self.wire_width = self.um("metal1", "wire_width")
-        self.pin_tracks = (self.number("metal1", "first_pin_track"), self.number("metal1", "last_pin_track"))
+        self.pin_tracks = (int(self.number("metal1", "first_pin_track")), int(self.number("metal1", "last_pin_track")))
         self.metal2_pitch = self.um("metal2", "pitch")
         self.metal2_offset = self.um("metal2", "offset")
         self.nwell_bottom = self.um("nwell", "bottom")
