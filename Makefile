@@ -3,10 +3,12 @@ export PDK_ROOT
 PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 LIBRARY := yo_inv_x1 yo_tap yo_fill
+CHARACTERISED := yo_inv_x1
+TYPICAL := tt_3p30V_25C
 STICKS := $(foreach cell,$(LIBRARY),cells/$(cell)/$(cell).stick)
 BUILT := build/views
 
-.PHONY: all views test signoff clean
+.PHONY: all views block test signoff clean
 
 all: .venv/done .venv-hdl21/done
 	$(PYTHON) -m yokedrail.template --out $(BUILT)/template
@@ -14,6 +16,9 @@ all: .venv/done .venv-hdl21/done
 	$(HDL21_PYTHON) -m yokedrail.schematics.netlist $(BUILT)/spice
 	mkdir -p $(BUILT)/verilog
 	$(PYTHON) -m yokedrail.array build/gds build/gds/yo_abut_array.gds $(BUILT)/spice $(BUILT)/verilog
+	signoff extract signoff/yokedrail.toml $(CHARACTERISED)
+	$(PYTHON) -m yokedrail.characterise $(CHARACTERISED) --out $(BUILT)/lib --cost build/characterise/cost.rst
+	$(PYTHON) -m yokedrail.verilog $(BUILT)/lib/yokedrail_$(TYPICAL).lib $(BUILT)/verilog $(CHARACTERISED:%=verilog/%.v)
 
 # Copy the views just built over the committed ones, after a change to their sources.
 views: all
@@ -21,8 +26,11 @@ views: all
 	cp $(LIBRARY:%=$(BUILT)/lef/%.lef) lef/
 	cp $(BUILT)/spice/*.spice spice/
 	cp $(BUILT)/verilog/*.v verilog/
+	cp $(BUILT)/lib/*.lib lib/
+	cp build/characterise/cost.rst doc/characterisation.rst
 
 .venv/done: requirements.txt
+	rm -rf .venv
 	/usr/bin/python3.11 -m venv .venv
 	PIP_NO_CACHE_DIR=1 .venv/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -31,11 +39,23 @@ views: all
 	bash scripts/hdl21_venv.sh
 	touch $@
 
+# OpenROAD exits 0 after a failed command, so the flow's last line is required.
+block: all
+	rm -rf build/block
+	mkdir -p build/block
+	$(PYTHON) flow/template.py template/template.toml > build/block/template.tcl
+	@start=$$(date +%s); \
+	openroad -exit -no_splash flow/rows.tcl > build/block/rows.log 2>&1; \
+	grep -q '^block finished$$' build/block/rows.log || { tail -n 20 build/block/rows.log; echo "error: the flow stopped early; see build/block/rows.log"; exit 1; }; \
+	grep '^block ' build/block/rows.log; \
+	$(PYTHON) -m yokedrail.block build/block/rows.def build/gds build/block/rows.gds build/block/rows.png || exit 1; \
+	echo "block: $$(( $$(date +%s) - start )) s wall"
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff:
+signoff: block
 	signoff run signoff/yokedrail.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -165,4 +165,46 @@ Open
 
 Each finding whose test or run is not built yet, R1 to R10 and the sensor's
 own ties of R12, has a row of its own in signoff/pending, named
-``plan:review:`` followed by the finding.
+``plan:review:`` followed by the finding. The cases of the second review
+stand there as ``plan:review:S1`` to ``plan:review:S3``.
+
+Second review of the plan
+=========================
+
+A second reading of the plan and the specification found three more cases.
+Nothing was simulated for them. By our reading, each case holds for the plan as written. Every
+part that a case concerns is still unbuilt, so we state the rule that the part
+must follow and keep the case open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Covered by
+   * - S1
+     - Operands that arrive apart let a BUSY fall from the first operand's
+       activity set DONE after REQ rises, before the second operand's current
+       has reached the comparator. R2 then takes a partial sum.
+     - DONE sets only after the BUSY pulse of the request stage has begun, and
+       that pulse outlasts the worst delay from data to BUSY. A bench of
+       yo_cscd sweeps the second operand's arrival across the BUSY fall.
+     - The skew bench of yo_cscd, not built yet.
+   * - S2
+     - A strike with REQ and DONE low can raise a false DONE pulse that opens
+       the DONE gates while R2 is empty, and the upset study counts a false
+       DONE only inside the evaluation window.
+     - The study also strikes every sensor node with REQ low and DONE low,
+       counts any DONE pulse there as a failure, and includes that charge in
+       the least charge of the row cscd_false_done.
+     - The upset study, not built yet.
+   * - S3
+     - A CVSL cell holds its outputs in the spacer, but a model that names
+       only the true inputs computes new outputs there, and a legal key that
+       makes each pair switch together hides the difference.
+     - The CVSL Verilog models read both rails of each pair and hold when
+       neither tree conducts. The legal key excludes only both rails high, and
+       the vectors run valid, spacer and valid in turn on the extracted cell.
+     - The models and sign-off entry of yo_cvsl_and2, not built yet.

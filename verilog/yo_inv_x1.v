@@ -10,4 +10,9 @@ module yo_inv_x1 (
 
     assign Y = ~A;
 
+    specify
+        // Written by yokedrail.verilog from yokedrail_tt_3p30V_25C.lib at 0.1 ns input slew and 0.01 pF load; do not edit.
+        (A => Y) = (0.109, 0.090);
+    endspecify
+
 endmodule

@@ -1,0 +1,53 @@
+// Four chains of eight inverters between block pins.
+
+module rows (a_in, a_out, b_in, b_out, c_in, c_out, d_in, d_out);
+    input  a_in;
+    output a_out;
+    input  b_in;
+    output b_out;
+    input  c_in;
+    output c_out;
+    input  d_in;
+    output d_out;
+
+    wire a1, a2, a3, a4, a5, a6, a7;
+    yo_inv_x1 a_inv0 (.A(a_in), .Y(a1));
+    yo_inv_x1 a_inv1 (.A(a1), .Y(a2));
+    yo_inv_x1 a_inv2 (.A(a2), .Y(a3));
+    yo_inv_x1 a_inv3 (.A(a3), .Y(a4));
+    yo_inv_x1 a_inv4 (.A(a4), .Y(a5));
+    yo_inv_x1 a_inv5 (.A(a5), .Y(a6));
+    yo_inv_x1 a_inv6 (.A(a6), .Y(a7));
+    yo_inv_x1 a_inv7 (.A(a7), .Y(a_out));
+
+    wire b1, b2, b3, b4, b5, b6, b7;
+    yo_inv_x1 b_inv0 (.A(b_in), .Y(b1));
+    yo_inv_x1 b_inv1 (.A(b1), .Y(b2));
+    yo_inv_x1 b_inv2 (.A(b2), .Y(b3));
+    yo_inv_x1 b_inv3 (.A(b3), .Y(b4));
+    yo_inv_x1 b_inv4 (.A(b4), .Y(b5));
+    yo_inv_x1 b_inv5 (.A(b5), .Y(b6));
+    yo_inv_x1 b_inv6 (.A(b6), .Y(b7));
+    yo_inv_x1 b_inv7 (.A(b7), .Y(b_out));
+
+    wire c1, c2, c3, c4, c5, c6, c7;
+    yo_inv_x1 c_inv0 (.A(c_in), .Y(c1));
+    yo_inv_x1 c_inv1 (.A(c1), .Y(c2));
+    yo_inv_x1 c_inv2 (.A(c2), .Y(c3));
+    yo_inv_x1 c_inv3 (.A(c3), .Y(c4));
+    yo_inv_x1 c_inv4 (.A(c4), .Y(c5));
+    yo_inv_x1 c_inv5 (.A(c5), .Y(c6));
+    yo_inv_x1 c_inv6 (.A(c6), .Y(c7));
+    yo_inv_x1 c_inv7 (.A(c7), .Y(c_out));
+
+    wire d1, d2, d3, d4, d5, d6, d7;
+    yo_inv_x1 d_inv0 (.A(d_in), .Y(d1));
+    yo_inv_x1 d_inv1 (.A(d1), .Y(d2));
+    yo_inv_x1 d_inv2 (.A(d2), .Y(d3));
+    yo_inv_x1 d_inv3 (.A(d3), .Y(d4));
+    yo_inv_x1 d_inv4 (.A(d4), .Y(d5));
+    yo_inv_x1 d_inv5 (.A(d5), .Y(d6));
+    yo_inv_x1 d_inv6 (.A(d6), .Y(d7));
+    yo_inv_x1 d_inv7 (.A(d7), .Y(d_out));
+
+endmodule

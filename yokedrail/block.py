@@ -1,0 +1,170 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+from yokedrail import template
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_TECH = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech"
+SITE_LEF = ROOT / "template" / template.SITE_LEF
+PICTURE_SIZE = (1600, 1260)
+LABEL_PURPOSE = 25
+
+
+class BlockError(Exception):
+    pass
+
+
+def kit_file(name):
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_TECH / name
+    if not path.is_file():
+        raise BlockError(f"{path} not found; set PDK_ROOT to the kit's parent folder")
+    return path
+
+
+def cell_lefs():
+    return sorted((ROOT / "lef").glob("*.lef"))
+
+
+def lef_macros(paths):
+    names = set()
+    for path in paths:
+        names |= set(re.findall(r"^MACRO\s+(\S+)", path.read_text(), re.MULTILINE))
+    return names
+
+
+# DEF
+
+def def_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: DEF not found")
+    text = path.read_text(errors="replace")
+    if not re.search(r"^\s*DESIGN\s+\S+\s*;", text, re.MULTILINE):
+        raise BlockError(f"{path}: no DESIGN statement; this is not DEF")
+    if not re.search(r"^\s*END\s+DESIGN\b", text, re.MULTILINE):
+        raise BlockError(f"{path}: no END DESIGN; the DEF is cut off")
+    return text
+
+
+def masters(path, text):
+    """The cells that the DEF's components place."""
+    section = re.search(r"^\s*COMPONENTS\s+\d+\s*;(.*?)^\s*END\s+COMPONENTS\b", text, re.MULTILINE | re.DOTALL)
+    if not section:
+        raise BlockError(f"{path}: no COMPONENTS section")
+    names = set(re.findall(r"^\s*-\s+\S+\s+(\S+)", section.group(1), re.MULTILINE))
+    if not names:
+        raise BlockError(f"{path}: the COMPONENTS section places no cell")
+    return names
+
+
+def ports(text):
+    section = re.search(r"^\s*PINS\s+\d+\s*;(.*?)^\s*END\s+PINS\b", text, re.MULTILINE | re.DOTALL)
+    return set(re.findall(r"^\s*-\s+(\S+)\s", section.group(1), re.MULTILINE)) if section else set()
+
+
+def read_def(path, lefs):
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    config = options.lefdef_config
+    config.map_file = str(kit_file("sg13g2.map"))
+    config.lef_files = [str(lef.resolve()) for lef in lefs]
+    config.read_lef_with_def = False
+    config.produce_cell_outlines = False
+    config.dbu = 0.001
+    layout = db.Layout()
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as error:
+        raise BlockError(f"{path}: KLayout cannot read it: {str(error).splitlines()[0]}") from None
+    return layout
+
+
+# MERGE
+
+def cell_layout(gds_folder, name):
+    path = Path(gds_folder) / f"{name}.gds"
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BlockError(f"{path}: KLayout cannot read it: {str(error).splitlines()[0]}") from None
+    if not layout.has_cell(name):
+        raise BlockError(f"{path} has no cell {name}")
+    return layout
+
+
+def merge(layout, gds_folder, names):
+    """Put each cell's built layout in place of its LEF abstract."""
+    for name in sorted(names):
+        target = layout.cell(name)
+        target.clear()
+        source = cell_layout(gds_folder, name)
+        target.copy_tree(source.cell(name))
+        target.ghost_cell = False
+    ghosts = [cell.name for cell in layout.each_cell() if cell.is_ghost_cell()]
+    if ghosts:
+        raise BlockError(f"the merged block still has cells with no layout: {', '.join(sorted(ghosts))}")
+
+
+def block(def_path, gds_folder):
+    text = def_text(def_path)
+    names = masters(def_path, text)
+    if missing := sorted(name for name in names if not (Path(gds_folder) / f"{name}.gds").is_file()):
+        raise BlockError(f"{def_path} places {', '.join(missing)}, but {gds_folder} has no GDS of it; run make")
+    lefs = cell_lefs()
+    if unknown := sorted(names - lef_macros(lefs)):
+        raise BlockError(f"{def_path} places {', '.join(unknown)}, which no LEF in lef/ describes")
+    layout = read_def(def_path, [template.technology_lef(), SITE_LEF, *lefs])
+    merge(layout, gds_folder, names)
+    top = layout.top_cell()
+    labels = {
+        shape.text_string
+        for index in layout.layer_indexes()
+        if layout.get_info(index).datatype == LABEL_PURPOSE
+        for shape in top.shapes(index).each(db.Shapes.STexts)
+    }
+    if unlabelled := sorted(ports(text) - labels):
+        raise BlockError(f"{def_path}: no label on metal for the ports {', '.join(unlabelled)}")
+    return layout
+
+
+# PICTURE
+
+def picture(layout):
+    view = lay.LayoutView()
+    view.show_layout(layout.dup(), False)
+    view.load_layer_props(str(kit_file("sg13g2.lyp")))
+    view.max_hier()
+    view.zoom_fit()
+    return view.get_pixels(*PICTURE_SIZE).to_png_data()
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print("usage: python -m yokedrail.block DEF GDS_FOLDER OUT_GDS [PNG]", file=sys.stderr)
+        return 2
+    def_path, gds_folder, out_gds = map(Path, argv[:3])
+    try:
+        layout = block(def_path, gds_folder)
+        image = picture(layout) if len(argv) == 4 else None
+    except (BlockError, template.TemplateError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Write only now, so that a failure above leaves no file behind.
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    print(f"wrote {out_gds}")
+    if image is not None:
+        Path(argv[3]).write_bytes(image)
+        print(f"wrote {argv[3]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
