@@ -28,6 +28,7 @@ views: all
 	cp $(BUILT)/verilog/*.v verilog/
 	cp $(BUILT)/lib/*.lib lib/
 	cp build/characterise/cost.rst doc/characterisation.rst
+	$(PYTHON) -m yokedrail.datasheet yo_inv_x1 sg13g2_inv_1 doc/cells/yo_inv_x1.rst
 
 .venv/done: requirements.txt
 	rm -rf .venv
