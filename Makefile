@@ -44,7 +44,7 @@ views: all
 block: all
 	rm -rf build/block
 	mkdir -p build/block
-	$(PYTHON) flow/template.py template/template.toml > build/block/template.tcl
+	PYTHONPATH=. $(PYTHON) flow/template.py template/template.toml > build/block/template.tcl
 	@start=$$(date +%s); \
 	openroad -exit -no_splash flow/rows.tcl > build/block/rows.log 2>&1; \
 	grep -q '^block finished$$' build/block/rows.log || { tail -n 20 build/block/rows.log; echo "error: the flow stopped early; see build/block/rows.log"; exit 1; }; \

@@ -35,7 +35,7 @@ Figures
 Verilog delays
 --------------
 
-``python -m yokedrail.verilog`` writes the ``specify`` block of each model from the typical library. Each delay is the arc's cell_rise and cell_fall read at 0.1 ns input slew and 10 fF load, by bilinear interpolation between the four grid points around it. ``tests/test_verilog.py`` repeats that interpolation by hand from the table.
+``python -m yokedrail.verilog`` writes the ``specify`` block of each model from the typical library. Each delay is the arc's cell_rise and cell_fall read at 0.1 ns input slew and 10 fF load, by bilinear interpolation between the four grid points around it. ``tests/test_verilog.py`` writes the same interpolation out from the four table entries and their weights, and compares.
 
 Cost
 ----

@@ -1,25 +1,24 @@
 import sys
-import tomllib
+
+from yokedrail import template
 
 KEYS = {
-    "site": ("site", "name"),
-    "site_width": ("site", "width"),
-    "site_height": ("site", "height"),
-    "rail_width": ("rails", "width"),
-    "tap_cell": ("taps", "cell"),
-    "tap_distance": ("taps", "distance"),
+    "site": "site.name",
+    "site_width": "site.width",
+    "site_height": "site.height",
+    "rail_width": "rails.width",
+    "tap_cell": "taps.cell",
+    "tap_distance": "taps.distance",
 }
 
 
 def main(path):
-    with open(path, "rb") as stream:
-        template = tomllib.load(stream)
-    for name, (table, key) in KEYS.items():
-        try:
-            value = template[table][key]
-        except KeyError:
-            sys.exit(f"error: {path} has no {table}.{key}")
-        print(f"set template_{name} {value}")
+    try:
+        loaded = template.load(path)
+        lines = [f"set template_{name} {loaded[key]}" for name, key in KEYS.items()]
+    except template.TemplateError as error:
+        sys.exit(f"error: {error}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -4,24 +4,30 @@ yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing 
 
 ## Use
 
-    make          # builds every view: template files, layouts, LEF, schematics
-    make test     # runs the tests, then signoff run on what was built
+    make          # builds every view: template files, layouts, LEF, schematics, Liberty, Verilog delays
+    make test     # runs the tests, places and routes the block, then runs signoff on what was built
 
-`make` needs Python 3.11 (Debian's python3.11 and python3.11-venv) and the kit under `$PDK_ROOT` (default /opt/pdk). It makes two virtual environments: `.venv` for our own tools and `.venv-hdl21` for the schematics, which are written in Hdl21 with ihp-hdl21. `make views` copies freshly built views over the committed ones after a change to their sources.
+`make` needs Python 3.11 (Debian's python3.11 and python3.11-venv), the kit under `$PDK_ROOT` (default /opt/pdk), and the tools on PATH that sign-off uses: KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys and Icarus Verilog. It makes two virtual environments: `.venv` for our own tools and `.venv-hdl21` for the schematics, which are written in Hdl21 with ihp-hdl21. Other targets:
+
+| target | what it does |
+|---|---|
+| `make block` | places and routes the block `blocks/rows` with OpenROAD, writes its GDS and a picture under build/block |
+| `make views` | copies freshly built views over the committed ones after a change to their sources, and writes the datasheets and the characterisation cost |
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, logic, Liberty and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints.
+The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, the routed block, logic, Liberty against fresh simulation, and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| cells/CELL/ | stick file of each cell |
+| cells/CELL/ | stick file and arc description of each cell |
 | template/ | template numbers, site LEF, routing tracks |
-| yokedrail/ | the Python package: stick compiler, template writer, schematics |
-| lef/, spice/, verilog/ | committed views |
+| yokedrail/ | the Python package: stick compiler, template writer, schematics, characteriser, Verilog delays, block merge, datasheets |
+| lef/, lib/, spice/, verilog/ | committed views |
+| blocks/, flow/ | the routed block and its OpenROAD flow |
 | benches/ | SPICE decks |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, with tests/cases (our inputs) and tests/fixtures (inputs from elsewhere) |
-| doc/ | template, stick format, design review |
+| doc/ | template, stick format, characterisation, datasheets, design review |

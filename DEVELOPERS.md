@@ -1,0 +1,10 @@
+# Developers
+
+- The kit is `$PDK_ROOT/ihp-sg13g2`. We read its files where they lie and copy none into the repository. Rule values come from its `sg13g2_tech_default.json` at run time.
+- `signoff run signoff/yokedrail.toml` is the sign-off. We write no check that it makes. What is not met yet has a row in `signoff/pending`, with its reason in plain words. A row under which nothing fails is removed.
+- `signoff/yokedrail.limits.toml` is the locked specification, copied unchanged from the shared lock.
+- Our own checks and measurements are product code with tests: a case just past each limit, unequal values in both orders where code picks a worst, and a missing or garbled input, which must fail.
+- A test that fails stays in and is listed in `signoff/pending` as a miss of our own.
+- Generated files say in their first line what generated them. `make views` rewrites them, and sign-off's rebuilt check compares them with fresh builds.
+- We commit sources, small LEF and Liberty, short reports and datasheets. We never commit GDS, waveforms, extraction output, routed results or logs.
+- Test inputs we write go in tests/cases, and files from elsewhere in tests/fixtures.
