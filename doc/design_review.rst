@@ -95,8 +95,10 @@ is not built yet names the part that will carry it.
      - Budgets are stated in core-minutes, with characterisation at 40, the
        upset study at 15 and the demonstrator at 3 minutes a corner. CVSL arcs
        measure both outputs in one run, and CI prints each stage's wall time.
-     - The characteriser and the stage times that CI prints. They are not
-       built yet and are listed in signoff/pending.
+     - Partly covered. CI prints each stage's wall time, and the
+       characteriser reports its core-seconds by cell and corner in
+       doc/characterisation.rst. The upset study, the demonstrator and the
+       CVSL arcs are not built yet and are listed in signoff/pending.
    * - R8
      - With 20% and 80% slew thresholds the upper point (2.64 V at tt,
        2.40 V at ss) lies on the part of a CVSL rising edge that creeps as
@@ -106,8 +108,9 @@ is not built yet names the part that will carry it.
      - Slew thresholds are 30% and 70%, and arcs start from a settled
        operating point. The cvsl_level row keeps the CVSL high level 1 ns
        after an edge at least 0.3 V above the upper threshold at every corner.
-     - The characteriser and the cvsl_level bench. They are not built yet and
-       are listed in signoff/pending.
+     - Partly covered. The characteriser and our Liberty use 30% and 70%, and
+       every arc starts from a settled operating point. The cvsl_level bench
+       is not built yet and is listed in signoff/pending.
    * - R9
      - CVSL outputs drive static C-elements and completion gates, whose PMOS
        then sit at a Vsg of about 0.6 V. The library also has no OR cell for

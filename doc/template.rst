@@ -67,6 +67,6 @@ Evidence
 --------
 
 * ``tests/test_template.py`` reads the kit's technology LEF, ``template/yo_site.lef`` and our cell LEFs in OpenROAD, floorplans on yo_site, sources ``template/tracks.tcl`` and checks the row height, the site width and the Metal1 and Metal2 pitch and offset.
-* The same test places a dummy cell of double height with single-height cells. The placer accepts it, but it may land on an odd row, where its rails meet the wrong rails of the row. That miss is listed in signoff/pending, and the block flow places the sensor on an even row before detailed placement.
+* The same test places a dummy cell of double height with single-height cells. The placer accepts it, but it may land on an odd row, where its rails meet the wrong rails of the row. That miss is listed in signoff/pending. Once the sensor is drawn, the block flow must place it on an even row before detailed placement.
 * The abutment array ``yo_abut_array`` holds two rows of yo_inv_x1, yo_tap and yo_fill flipped onto a shared VDD rail. Sign-off lists it as a cell of its own, so the kit's DRC judges it.
 * ``tests/test_cvsl_draft.py`` compiles a draft of yo_cvsl_and2, with the mirror pair across the top, the cross-coupled pair below it and straight vertical NMOS gates near ground, and runs the kit's DRC decks on it between two taps.
