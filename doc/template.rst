@@ -55,6 +55,9 @@ Choices
    * - Taps
      - Cells are tapless. ``yo_tap`` carries a substrate tie under VSS and an NWell tie under VDD
      - See below.
+   * - Fill
+     - ``yo_fill``, one site with the rails, the NWell and pSD bands and ThickGateOx
+     - Gaps keep every band continuous. We draw the rails in the fill too, so a row's rails stay whole where the power grid has no followpin.
 
 Taps
 ----
