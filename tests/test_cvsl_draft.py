@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from layout import regions  # noqa: E402
 from yokedrail import kitdrc  # noqa: E402
 from yokedrail.stick.__main__ import build  # noqa: E402
 
@@ -31,16 +32,6 @@ def row(compiled):
     path = compiled / "row.gds"
     top = kitdrc.lay_row(compiled / "gds", [("yo_tap", False), ("yo_cvsl_and2", False), ("yo_tap", True)], path)
     return path, top
-
-
-def regions(gds, *layers):
-    """Merged regions, in nm, of layers of a GDS file's top cell."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    # Merge to copy: a region made from a shape iterator reads the layout lazily, and the layout dies with this call.
-    return [db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged() for layer in layers]
 
 
 def rows(gates):

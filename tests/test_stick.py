@@ -4,13 +4,13 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from layout import regions  # noqa: E402
 from yokedrail.stick.__main__ import build, main  # noqa: E402
 from yokedrail.stick.parse import StickError  # noqa: E402
 from yokedrail.stick.rules import RULE_TABLE, kit_folder  # noqa: E402
@@ -157,16 +157,6 @@ def test_template_missing_a_key_is_refused(tmp_path):
 
 
 # GOOD CELLS
-
-def regions(gds, *layers):
-    """Merged regions, in nm, of layers of a GDS file's top cell."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    # Merge to copy: a region made from a shape iterator reads the layout lazily, and the layout dies with this call.
-    return [db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged() for layer in layers]
-
 
 def sizes(region):
     return [(polygon.bbox().width(), polygon.bbox().height()) for polygon in region.each()]
