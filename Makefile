@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
-LIBRARY := yo_inv_x1 yo_tap yo_fill
+LIBRARY := yo_inv_x1 yo_cvsl_and2 yo_tap yo_fill
 CHARACTERISED := yo_inv_x1
 TYPICAL := tt_3p30V_25C
 STICKS := $(foreach cell,$(LIBRARY),cells/$(cell)/$(cell).stick)

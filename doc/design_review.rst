@@ -210,4 +210,4 @@ must follow and keep the case open in signoff/pending.
      - The CVSL Verilog models read both rails of each pair and hold when
        neither tree conducts. The legal key excludes only both rails high, and
        the vectors run valid, spacer and valid in turn on the extracted cell.
-     - The models and sign-off entry of yo_cvsl_and2, not built yet.
+     - The Verilog model of yo_cvsl_and2, not written yet.

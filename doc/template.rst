@@ -18,7 +18,7 @@ Choices
      - One Metal2 pitch, so every Metal2 track crosses every cell at the same offset.
    * - Cell height
      - 7.56 um, 18 Metal1 tracks of 0.42 um
-     - Three device rows fit, an NMOS tree, a cross-coupled PMOS pair and a mirror PMOS pair. The draft of yo_cvsl_and2 shows it (below).
+     - Three device rows fit, an NMOS tree, a cross-coupled PMOS pair and a mirror PMOS pair. yo_cvsl_and2 shows it (below).
    * - Double height
      - 15.12 um, rails VSS, VDD and VSS
      - The current sensor yo_cscd. The upper half is the lower half flipped, so it sits on an even row of a flipped-row block.
@@ -72,4 +72,4 @@ Evidence
 * ``tests/test_template.py`` reads the kit's technology LEF, ``template/yo_site.lef`` and our cell LEFs in OpenROAD, floorplans on yo_site, sources ``template/tracks.tcl`` and checks the row height, the site width and the Metal1 and Metal2 pitch and offset.
 * The same test places a dummy cell of double height with single-height cells. The placer accepts it, but it may land on an odd row, where its rails meet the wrong rails of the row. That miss is listed in signoff/pending. Once the sensor is drawn, the block flow must place it on an even row before detailed placement.
 * The abutment array ``yo_abut_array`` holds two rows of yo_inv_x1, yo_tap and yo_fill flipped onto a shared VDD rail. Sign-off lists it as a cell of its own, so the kit's DRC judges it.
-* ``tests/test_cvsl_draft.py`` compiles a draft of yo_cvsl_and2, with the mirror pair across the top, the cross-coupled pair below it and straight vertical NMOS gates near ground, and runs the kit's DRC decks on it between two taps.
+* ``tests/test_cvsl_rows.py`` compiles yo_cvsl_and2, with the mirror pair across the top, the cross-coupled pair below it and straight vertical NMOS gates near ground, checks its three device rows and runs the kit's DRC decks on it between two taps. Sign-off also lists the cell, and its drawn checks pass.

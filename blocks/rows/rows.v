@@ -1,6 +1,6 @@
-// Four chains of eight inverters between block pins.
+// Four chains of eight inverters and one CVSL AND between block pins.
 
-module rows (a_in, a_out, b_in, b_out, c_in, c_out, d_in, d_out);
+module rows (a_in, a_out, b_in, b_out, c_in, c_out, d_in, d_out, x_in, y_in, z_out, zb_out, idd);
     input  a_in;
     output a_out;
     input  b_in;
@@ -9,6 +9,11 @@ module rows (a_in, a_out, b_in, b_out, c_in, c_out, d_in, d_out);
     output c_out;
     input  d_in;
     output d_out;
+    input  x_in;
+    input  y_in;
+    output z_out;
+    output zb_out;
+    inout  idd;
 
     wire a1, a2, a3, a4, a5, a6, a7;
     yo_inv_x1 a_inv0 (.A(a_in), .Y(a1));
@@ -49,5 +54,10 @@ module rows (a_in, a_out, b_in, b_out, c_in, c_out, d_in, d_out);
     yo_inv_x1 d_inv5 (.A(d5), .Y(d6));
     yo_inv_x1 d_inv6 (.A(d6), .Y(d7));
     yo_inv_x1 d_inv7 (.A(d7), .Y(d_out));
+
+    wire x_b, y_b;
+    yo_inv_x1 x_inv (.A(x_in), .Y(x_b));
+    yo_inv_x1 y_inv (.A(y_in), .Y(y_b));
+    yo_cvsl_and2 and_gate (.A(x_in), .A_B(x_b), .B(y_in), .B_B(y_b), .Z(z_out), .ZB(zb_out), .IDD(idd));
 
 endmodule

@@ -7,6 +7,9 @@ from ihp_hdl21.primitives import HV_NMOS, HV_PMOS
 # kit's sg13_hv_* subcircuits take metres.
 PMOS_X1 = IhpMosHvParams(w=1.8 * µ, l=0.45 * µ)
 NMOS_X1 = IhpMosHvParams(w=0.8 * µ, l=0.45 * µ)
+CVSL_TREE = IhpMosHvParams(w=0.8 * µ, l=0.45 * µ)
+CVSL_CROSS = IhpMosHvParams(w=0.76 * µ, l=0.45 * µ)
+CVSL_MIRROR = IhpMosHvParams(w=1.2 * µ, l=0.45 * µ)
 
 
 @h.module
@@ -21,6 +24,35 @@ class yo_inv_x1:
 
 
 @h.module
+class yo_cvsl_and2:
+    A = h.Input()
+    A_B = h.Input()
+    B = h.Input()
+    B_B = h.Input()
+    Z = h.Output()
+    ZB = h.Output()
+    IDD = h.Inout()
+    VDD = h.Inout()
+    VSS = h.Inout()
+    VDDV = h.Signal()
+    series = h.Signal()
+
+    # PULL-DOWN TREES
+    true_a = HV_NMOS(CVSL_TREE)(d=ZB, g=A, s=series, b=VSS)
+    true_b = HV_NMOS(CVSL_TREE)(d=series, g=B, s=VSS, b=VSS)
+    false_a = HV_NMOS(CVSL_TREE)(d=Z, g=A_B, s=VSS, b=VSS)
+    false_b = HV_NMOS(CVSL_TREE)(d=Z, g=B_B, s=VSS, b=VSS)
+
+    # CROSS-COUPLED PAIR
+    load_z = HV_PMOS(CVSL_CROSS)(d=Z, g=ZB, s=VDDV, b=VDD)
+    load_zb = HV_PMOS(CVSL_CROSS)(d=ZB, g=Z, s=VDDV, b=VDD)
+
+    # MIRROR PAIR
+    diode = HV_PMOS(CVSL_MIRROR)(d=VDDV, g=VDDV, s=VDD, b=VDD)
+    mirror = HV_PMOS(CVSL_MIRROR)(d=IDD, g=VDDV, s=VDD, b=VDD)
+
+
+@h.module
 class yo_tap:
     VDD = h.Inout()
     VSS = h.Inout()
@@ -32,4 +64,4 @@ class yo_fill:
     VSS = h.Inout()
 
 
-CELLS = (yo_inv_x1, yo_tap, yo_fill)
+CELLS = (yo_inv_x1, yo_cvsl_and2, yo_tap, yo_fill)

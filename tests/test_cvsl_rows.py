@@ -40,12 +40,12 @@ def rows(gates):
 
 # DRAFT CELL
 
-def test_draft_row_is_clean_in_kit_drc(row, tmp_path):
+def test_cvsl_row_is_clean_in_kit_drc(row, tmp_path):
     path, top = row
     assert kitdrc.check(path, top, tmp_path) == Counter()
 
 
-def test_draft_has_nmos_gates_below_nwell_and_two_pmos_gate_rows_in_it(compiled):
+def test_cvsl_has_nmos_gates_below_nwell_and_two_pmos_gate_rows_in_it(compiled):
     activ, poly, psd, nwell = regions(compiled / "gds" / "yo_cvsl_and2.gds", ACTIV, GATPOLY, PSD, NWELL)
     gate = poly & activ
     nmos, pmos = gate - psd, gate & psd
@@ -53,7 +53,7 @@ def test_draft_has_nmos_gates_below_nwell_and_two_pmos_gate_rows_in_it(compiled)
     assert len(rows(pmos)) == 2 and (pmos - nwell).is_empty()
 
 
-def test_draft_is_one_row_high(compiled):
+def test_cvsl_is_one_row_high(compiled):
     boundary, = regions(compiled / "gds" / "yo_cvsl_and2.gds", BOUNDARY)
     assert boundary.bbox().height() == 7560
 
