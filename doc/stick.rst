@@ -44,8 +44,8 @@ Lengths are in um and must lie on the kit's 5 nm grid. An x may be written ``sK`
      - One piece of diffusion, which must lie inside the template band of its kind. A net used anywhere else in the cell gets a stack of contacts and a Metal1 bar. A net used only here, the node between two series devices, gets none.
    * - ``wire NET X,Y X,Y ... [width W]``
      - A Metal1 path of horizontal and vertical segments, 0.20 um wide unless stated.
-   * - ``wire2 NET X,Y X,Y ...`` and ``via1 NET X,Y``
-     - Metal2 and Via1, only where a cell needs a strap. The router owns Metal2 elsewhere.
+   * - ``wire2 NET X,Y X,Y ... [width W]`` and ``via1 NET X,Y``
+     - Metal2 and Via1, only where a cell needs a strap. The router owns Metal2 elsewhere. The kit's rule table has no Metal2 endcap rule for Via1, so a via must sit on a wire2 of its net that encloses it by Mn.c. A wire 0.30 um wide that ends at the via meets the kit's M2.c1, and ``tests/test_stick.py`` runs the kit's decks on such a strap.
    * - ``pin NET input|output|inout X,Y``
      - A signal pin. The point must be a Metal2 track crossing on Metal1 tracks 2 to 16, and must lie on the net's Metal1. All Metal1 of the net becomes the pin in LEF and GDS.
    * - ``tie VDD`` or ``tie VSS``
@@ -65,6 +65,7 @@ The compiler builds every cell in memory first. Any error stops it with the file
 * diffusion or poly too close to the cell edge for the neighbour (Act.b and Gat.b halved),
 * Metal1 of two nets that touch,
 * a pin off the Metal2 track crossings or off its net's Metal1, or on a net with no Metal1,
+* a Via1 with no Metal2 of its net over it,
 * a rule name that the rule table lacks, a missing rule table, and a kit that is not installed under ``$PDK_ROOT``,
 * a template key that is missing, and a template band that breaks a rule under ThickGateOx.
 

@@ -11,6 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from layout import regions  # noqa: E402
+from yokedrail import kitdrc  # noqa: E402
 from yokedrail.stick.__main__ import build, main  # noqa: E402
 from yokedrail.stick.parse import StickError  # noqa: E402
 from yokedrail.stick.rules import RULE_TABLE, kit_folder  # noqa: E402
@@ -96,6 +97,28 @@ def test_columns_below_contacted_pitch_are_refused(tmp_path):
 def test_columns_at_contacted_pitch_compile(tmp_path):
     compile_into(tmp_path, [CASES / "columns_at_contacted_pitch.stick"])
     assert (tmp_path / "gds" / "columns_at_contacted_pitch.gds").is_file()
+
+
+def test_via_without_metal2_over_it_is_refused(tmp_path):
+    path, line = inverter(tmp_path, None, "via1 Y s2,t8")
+    error = refused(tmp_path, [path])
+    assert (error.path, error.line) == (str(path), line)
+    assert "wire2" in error.message
+
+
+def test_via_on_a_metal2_strap_compiles(tmp_path):
+    path, _ = inverter(tmp_path, None, "wire2 Y s2,t8 s2,t12 width 0.3")
+    lines = path.read_text() + "via1 Y s2,t8\n"
+    path.write_text(lines)
+    compile_into(tmp_path, [path])
+    vias, metal2 = regions(tmp_path / "gds" / "yo_inv_x1.gds", (19, 0), (10, 0))
+    assert vias.count() == 1
+    assert (vias - metal2).is_empty()
+
+    compile_into(tmp_path, [ROOT / "cells" / "yo_tap" / "yo_tap.stick"])
+    row = tmp_path / "row.gds"
+    top = kitdrc.lay_row(tmp_path / "gds", [("yo_tap", False), ("yo_inv_x1", False), ("yo_tap", True)], row)
+    assert kitdrc.check(row, top, tmp_path / "drc") == {}
 
 
 def test_short_is_named_at_a_wire_that_makes_it(tmp_path):

@@ -320,8 +320,6 @@ class Job:
 
 
 def run_job(job):
-    if not job.netlist.is_file():
-        raise CharacteriseError(f"{job.netlist} is missing; run signoff extract first")
     models = job.kit_root / "libs.tech/ngspice/models/cornerMOShv.lib"
     deck = arc_deck(job.cell, job.arc, job.corner, job.netlist.resolve(), models)
     text, seconds = run_deck(job.folder, deck, job.kit_root)

@@ -10,6 +10,7 @@ import klayout.db as db
 DECKS = {"main": "libs.tech/klayout/tech/drc/ihp-sg13g2.drc",
          "extra": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"}
 MINUTES = 10
+BOUNDARY = (189, 4)
 
 
 class DrcError(Exception):
@@ -29,9 +30,10 @@ def lay_row(gds_folder, entries, path):
         if layout.cell(name) is None:
             layout.read(str(source))
         cell = layout.cell(name)
-        width = cell.dbbox_per_layer(layout.layer(189, 4)).width() if not cell.bbox_per_layer(layout.layer(189, 4)).empty() else None
-        if width is None:
+        boundary = cell.dbbox_per_layer(layout.layer(*BOUNDARY))
+        if boundary.empty():
             raise DrcError(f"{source} has no prBoundary")
+        width = boundary.width()
         move = db.DCplxTrans(1, 180, True, x + width, 0) if mirrored else db.DCplxTrans(x, 0)
         top.insert(db.DCellInstArray(cell.cell_index(), move))
         x += width

@@ -181,7 +181,7 @@ class Drawn:
         r = self.rules
         for wire in self.stick.wires:
             layer = wire.layer
-            least = r["M1_a"] if layer == "metal1" else r["M2_a"] if "M2_a" in r.table else r["Mn_a"]
+            least = r["M1_a"] if layer == "metal1" else r["Mn_a"]
             width = wire.width or (self.template.wire_width if layer == "metal1" else least)
             if width < least:
                 self.fail(wire.line, f"wire width {width / 1000} um is below the {layer} minimum {least / 1000} um")
@@ -197,8 +197,12 @@ class Drawn:
             self.add("via1", db.Box(via.x - half, via.y - half, via.x + half, via.y + half))
             cover1 = half + r["V1_c1"]
             self.add("metal1", db.Box(via.x - cover1, via.y - cover1, via.x + cover1, via.y + cover1), via.net, via.line)
-            cover2 = half + r["M2_c1"]
-            self.add("metal2", db.Box(via.x - cover2, via.y - cover2, via.x + cover2, via.y + cover2), via.net, via.line)
+            # The rule table has no Metal2 endcap rule for Via1, so a wire2 of the net must carry the via.
+            cover2 = db.Box(via.x - half, via.y - half, via.x + half, via.y + half).enlarged(r["Mn_c"], r["Mn_c"])
+            metal2 = self.nets["metal2"].get(via.net, db.Region())
+            if not (db.Region(cover2) - metal2).is_empty():
+                self.fail(via.line, f"via1 of {via.net} needs a wire2 of the net over it, enclosing it by Mn.c "
+                                    f"({r['Mn_c'] / 1000} um)")
 
     def ties(self):
         r, t = self.rules, self.template
