@@ -10,6 +10,7 @@ VENVS := .venv/done .venv-hdl21/done
 # The cell descriptions decide what is built, so the system Python reads them before any venv exists.
 DESCRIBE := PYTHONPATH=. python3 -m yokedrail.cells
 CELLS := $(shell $(DESCRIBE) all)
+DRAWN := $(shell $(DESCRIBE) drawn)
 CHARACTERISED := $(shell $(DESCRIBE) characterised)
 DATASHEETS := $(shell $(DESCRIBE) datasheets)
 ifeq ($(strip $(CELLS)),)
@@ -21,8 +22,8 @@ TYPICAL := tt_3p30V_25C
 
 # VIEWS
 TEMPLATE := $(BUILT)/template/yo_site.lef $(BUILT)/template/tracks.tcl
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
-LEFS := $(CELLS:%=$(BUILT)/lef/%.lef)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+LEFS := $(DRAWN:%=$(BUILT)/lef/%.lef)
 SCHEMATICS := $(BUILT)/spice/written
 ARRAY := build/gds/yo_abut_array.gds $(BUILT)/spice/yo_abut_array.spice $(BUILT)/verilog/yo_abut_array.v
 EXTRACTED := $(CHARACTERISED:%=build/extracted/%.spice)
@@ -109,8 +110,11 @@ test: all
 	$(MAKE) signoff
 	$(PYTHON) -m pytest -q tests
 
+SENSOR_BENCHES := cscd_trip cscd_one_gate cscd_req_only cscd_idle
+
 signoff: block
 	signoff run signoff/yokedrail.toml
+	@$(PYTHON) -m yokedrail.benchcost build/signoff/yokedrail/spec $(SENSOR_BENCHES)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

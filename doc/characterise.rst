@@ -18,6 +18,8 @@ Each cell has one description, ``cells/CELL/CELL.toml``, which the Makefile, the
      - The cell's name, which is also its folder's, and its ports in netlist order.
    * - ``characterised``
      - Whether the cell gets Liberty and Verilog delays. Taps and fills do not.
+   * - ``drawn``
+     - Whether the cell has a stick file and a layout, true unless stated. A cell that is not drawn has its schematic only, and cannot be characterised.
    * - ``[function]``
      - The Liberty function of each output. A port named here is an output.
    * - ``bias``

@@ -29,10 +29,10 @@ is not built yet names the part that will carry it.
        outputs.
      - The cvsl_sense bench sets yo_cvsl_and2's mirror against the planned
        trip current (row cvsl_sense_peak, at least 2). The cscd_one_gate
-       bench of yo_cscd (peak over trip at least 2, at least one BUSY pulse),
-       its cscd_chain bench and single-bit ripple vectors at ss in the
-       demonstrator bench yo_demo_add2 are not built yet and are listed in
-       signoff/pending.
+       bench of yo_cscd (rows one_gate_peak and one_gate_busy) passes on the
+       sensor's schematic. Its cscd_chain bench and single-bit ripple vectors
+       at ss in the demonstrator bench yo_demo_add2 are not built yet and are
+       listed in signoff/pending.
    * - R2
      - In the return to zero the CVSL logic holds and draws no current, so
        DONE could fall only through a request stage too small to trip the
@@ -42,8 +42,9 @@ is not built yet names the part that will carry it.
      - DONE is cleared as soon as REQ falls, so nothing is sensed in the
        return to zero. The request stage fires on a rising REQ only and
        injects a stated charge.
-     - The cscd_req_only bench of yo_cscd. It is not built yet and is listed
-       in signoff/pending.
+     - The cscd_req_only bench of yo_cscd (row req_only), which passes on the
+       sensor's schematic. The row stays in signoff/pending until the layout
+       exists.
    * - R3
      - CVSL outputs hold through the spacer, so the carry C-element of the
        second register keeps its value and the second vector is never
@@ -64,8 +65,9 @@ is not built yet names the part that will carry it.
        is clamped. The lag row is stated for a burst of that many gates
        switching together, and idle is measured 1 us after the last
        transition.
-     - The cscd_burst and cscd_idle benches of yo_cscd. They are not built
-       yet and are listed in signoff/pending.
+     - The cscd_idle bench of yo_cscd (row idle_quiescent) passes on the
+       sensor's schematic. The cscd_burst bench is not built yet, and both
+       rows are listed in signoff/pending.
    * - R5
      - A trip band of 5 to 20 uA allows a trip above one gate's peak current.
        The comparator integrates charge, so a step bench with a 10 ns window
@@ -76,7 +78,8 @@ is not built yet names the part that will carry it.
        trip is the DC transfer point of a slow sweep, and the step bench uses
        a window of at least 100 ns.
      - The cscd_trip bench of yo_cscd, which compares the two trips within
-       5%. It is not built yet and is listed in signoff/pending.
+       5% (row trip_agreement) and passes on the sensor's schematic. The row
+       stays in signoff/pending until the layout exists.
    * - R6
      - In every held state of the sensor DONE already equals REQ, so a strike
        flips nothing and a fixed bisection returns its upper bound. The kit
@@ -281,14 +284,17 @@ on the first-size yo_cvsl_and2.
    * - V1
      - The restorer's part of a rising edge is not sensed, so DONE can rise
        before the last output reaches 90% of its swing.
-     - DONE rises only after BUSY has stayed low for a designed hold-off.
+     - DONE rises only after BUSY has stayed low for a designed hold-off,
+       made by a chain of five NOR and inverter stages (doc/sensor.rst).
      - The cscd_chain and cscd_skew benches of yo_cscd, not built yet.
    * - V2
      - A REQ held high through a reset sets DONE when CLR falls, with no
        request pulse and no sensing.
      - An armed state, set by the end of the request pulse and cleared by CLR
        or a low REQ, and a stated least CLR width.
-     - The cscd_idle bench of yo_cscd (row idle_false_done), not built yet.
+     - The cscd_idle bench of yo_cscd (row idle_false_done), which passes on
+       the sensor's schematic, and the CLR pulse of the cscd_req_only bench,
+       after which DONE stays low while REQ stays high.
    * - V3
      - The upset study never strikes inside the request pulse with BUSY low,
        nor counts a DONE drop while REQ and DONE are high.

@@ -28,6 +28,14 @@ def test_row_cells_leave_out_blocks_taps_and_fills():
     assert not cells & {"yo_abut_array", "yo_tap", "yo_fill"}
 
 
+def test_row_cells_leave_out_a_cell_with_no_layout(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["yo_inv_x1", "yo_new"]\n\n[[cell]]\nname = "yo_new"\nlayout = ""\n')
+    assert block.row_cells(config) == {"yo_inv_x1"}
+    config.write_text('[library]\ncells = ["yo_inv_x1", "yo_new"]\n\n[[cell]]\nname = "yo_new"\nlayout = "build/gds/yo_new.gds"\n')
+    assert block.row_cells(config) == {"yo_inv_x1", "yo_new"}
+
+
 def test_netlist_uses_every_row_cell():
     assert block.unused_cells(NETLIST, CONFIG) == []
 

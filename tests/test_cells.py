@@ -29,10 +29,18 @@ def test_signoff_lists_every_described_cell_and_the_array():
 
 def test_committed_views_exist_for_every_cell():
     for name, data in described().items():
-        assert (ROOT / "lef" / f"{name}.lef").is_file(), name
         assert (ROOT / "spice" / f"{name}.spice").is_file(), name
-        assert (ROOT / "verilog" / f"{name}.v").is_file(), name
-    assert not {path.stem for path in (ROOT / "lef").glob("*.lef")} - set(described())
+        if data["drawn"]:
+            assert (ROOT / "lef" / f"{name}.lef").is_file(), name
+            assert (ROOT / "verilog" / f"{name}.v").is_file(), name
+    assert not {path.stem for path in (ROOT / "lef").glob("*.lef")} - {name for name, data in described().items() if data["drawn"]}
+
+
+def test_a_cell_with_no_layout_has_no_views_in_signoff():
+    entries = {entry["name"]: entry for entry in CONFIG["cell"]}
+    for name, data in described().items():
+        if not data["drawn"]:
+            assert {key: entries[name].get(key) for key in ("layout", "lef", "verilog")} == {"layout": "", "lef": "", "verilog": ""}
 
 
 def test_rebuilt_covers_every_characterised_model():
@@ -67,6 +75,8 @@ def test_pairs_make_the_legal_expression():
     ("no_kit", "[datasheet] has no kit cell"),
     ("missing_notes", "notes cells/missing_notes/absent.rst are missing"),
     ("garbled", "not TOML"),
+    ("drawn_word", "drawn is not true or false"),
+    ("characterised_undrawn", "a cell with no layout cannot be characterised"),
 ])
 def test_bad_description_names_its_file(case, says):
     path = CASES / case / f"{case}.toml"

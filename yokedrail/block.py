@@ -183,7 +183,8 @@ def block(def_path, gds_folder):
 # LIBRARY
 
 def row_cells(config):
-    """The library cells that the block's netlist must use: all but blocks and the taps and fills the flow places."""
+    """The library cells that the block's netlist must use: all but blocks, cells with no layout yet, and the
+    taps and fills the flow places."""
     path = Path(config)
     try:
         settings = tomllib.loads(path.read_text())
@@ -195,8 +196,10 @@ def row_cells(config):
     cells = library.get("cells") if isinstance(library, dict) else None
     if not isinstance(cells, list) or not cells:
         raise BlockError(f"{path}: no [library] cells list")
-    blocks = {cell.get("name") for cell in settings.get("cell", []) if isinstance(cell, dict) and cell.get("row", True) is False}
-    return set(cells) - blocks - FLOW_CELLS
+    entries = [cell for cell in settings.get("cell", []) if isinstance(cell, dict)]
+    blocks = {cell.get("name") for cell in entries if cell.get("row", True) is False}
+    undrawn = {cell.get("name") for cell in entries if cell.get("layout", None) == ""}
+    return set(cells) - blocks - undrawn - FLOW_CELLS
 
 
 def unused_cells(netlist, config):

@@ -31,6 +31,10 @@ def read(path):
         raise DescriptionError(f"{path}: ports is not a list of names")
     if not isinstance(data.get("characterised"), bool):
         raise DescriptionError(f"{path}: characterised is not true or false")
+    if not isinstance(data.setdefault("drawn", True), bool):
+        raise DescriptionError(f"{path}: drawn is not true or false")
+    if data["characterised"] and not data["drawn"]:
+        raise DescriptionError(f"{path}: a cell with no layout cannot be characterised")
     if data["characterised"] and not data.get("function"):
         raise DescriptionError(f"{path}: a characterised cell needs a [function] table")
     for pair in data.get("pairs", []):
@@ -92,7 +96,7 @@ def datasheet_arguments(name, data):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yokedrail.cells")
-    parser.add_argument("question", choices=["all", "characterised", "datasheets", "datasheet"])
+    parser.add_argument("question", choices=["all", "drawn", "characterised", "datasheets", "datasheet"])
     parser.add_argument("cell", nargs="?")
     args = parser.parse_args(argv)
     try:
@@ -106,7 +110,7 @@ def main(argv=None):
             return 1
         print(" ".join(datasheet_arguments(args.cell, cells[args.cell])))
         return 0
-    wanted = {"all": lambda data: True, "characterised": lambda data: data["characterised"],
+    wanted = {"all": lambda data: True, "drawn": lambda data: data["drawn"], "characterised": lambda data: data["characterised"],
               "datasheets": lambda data: "datasheet" in data}[args.question]
     print(" ".join(name for name, data in cells.items() if wanted(data)))
     return 0

@@ -1,10 +1,9 @@
 import argparse
-import bisect
 import dataclasses
 import sys
 
 from yokedrail.characterise import THRESHOLDS
-from yokedrail.waveform import WaveformError, crossings, read_waveform
+from yokedrail.waveform import WaveformError, crossings, read_waveform, value_at
 
 AFTER_S = 1e-9
 SUPPLY = "v(vdd)"
@@ -34,16 +33,6 @@ def label(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
-def value_at(time, values, at):
-    index = bisect.bisect_left(time, at)
-    if index == len(time):
-        raise ValueError(at)
-    if time[index] == at:
-        return values[index]
-    share = (at - time[index - 1]) / (time[index] - time[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
-
-
 # HIGH LEVEL AFTER A RISING EDGE
 
 @dataclasses.dataclass
@@ -64,7 +53,7 @@ def rising_edges(waveform, name, vdd):
     for crossing in crossings(time, values, middle, rising=True):
         try:
             level = value_at(time, values, crossing + AFTER_S)
-        except ValueError:
+        except WaveformError:
             raise LevelError(f"{waveform.path}: the data end less than 1 ns after {label(name)} rises "
                              f"through {middle:.3f} V at {crossing * 1e9:.3f} ns") from None
         start = max((at for at in starts if at <= crossing), default=None)

@@ -2,7 +2,7 @@ import argparse
 import dataclasses
 import sys
 
-from yokedrail.waveform import WaveformError, crossings, level_time, read_waveform
+from yokedrail.waveform import WaveformError, crossings, level_time, read_scaled, value_at
 
 # The planned trip currents are those of the schematic prototype of yo_cscd.
 PLANNED_TRIP_UA = {"tt_3p30V_25C": 5.8, "ss_3p00V_125C": 3.2}
@@ -35,20 +35,7 @@ class Pulse:
 
 def read_sensed(path):
     """{column: [values]} of the bench's table, time in ns and currents in uA."""
-    table = read_waveform(path, needed=NEEDED)
-    columns = {"time": [value * 1e9 for value in table.time]}
-    for name, values in table.columns.items():
-        scale = 1e6 if name.startswith("i(") else 1.0
-        columns[name] = [value * scale for value in values]
-    return columns
-
-
-def value_at(time, values, moment):
-    for at in range(1, len(time)):
-        if time[at] >= moment:
-            share = (moment - time[at - 1]) / (time[at] - time[at - 1])
-            return values[at - 1] + share * (values[at] - values[at - 1])
-    return values[-1]
+    return read_scaled(path, NEEDED)
 
 
 def span(time, values, begin, end):

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import math
 from pathlib import Path
@@ -84,3 +85,25 @@ def crossings(time, values, level, rising):
         if (before < level <= after) if rising else (before > level >= after):
             found.append(level_time((time[at - 1], before), (time[at], after), level))
     return found
+
+
+def value_at(time, values, moment):
+    """values at moment, on the straight line between the samples around it."""
+    if not time[0] <= moment <= time[-1]:
+        raise WaveformError(f"the waveform from {time[0]:g} to {time[-1]:g} does not reach {moment:g}")
+    index = bisect.bisect_left(time, moment)
+    if time[index] == moment:
+        return values[index]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+# SCALED TABLE
+
+def read_scaled(path, needed):
+    """{column: [values]} of a wrdata table, with time in ns, currents in uA and voltages in V."""
+    table = read_waveform(path, needed=needed)
+    columns = {"time": [value * 1e9 for value in table.time]}
+    for name, values in table.columns.items():
+        columns[name] = [value * 1e6 for value in values] if name.startswith("i(") else list(values)
+    return columns

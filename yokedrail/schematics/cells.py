@@ -112,3 +112,126 @@ class yo_fill:
     VDD = h.Inout()
     VSS = h.Inout()
 
+
+
+# CURRENT SENSOR
+
+LOGIC_P = IhpMosHvParams(w=1.0 * µ, l=0.45 * µ)
+LOGIC_N = IhpMosHvParams(w=0.5 * µ, l=0.45 * µ)
+NARROW_P = IhpMosHvParams(w=0.3 * µ, l=0.45 * µ)
+NARROW_N = IhpMosHvParams(w=0.3 * µ, l=0.45 * µ)
+BUSY_P = IhpMosHvParams(w=2.0 * µ, l=0.45 * µ)
+BUSY_N = IhpMosHvParams(w=1.0 * µ, l=0.45 * µ)
+BIAS_STACK = 8
+PULSE_STAGES = 10
+HOLD_STAGES = 5
+
+
+class Sensor:
+    """Adds devices to the sensor's module by net name."""
+
+    def __init__(self, module):
+        self.module = module
+
+    def net(self, name):
+        found = self.module.get(name)
+        return found if found is not None else self.module.add(h.Signal(name=name))
+
+    def nmos(self, name, params, d, g, s):
+        self.module.add(HV_NMOS(params)(d=self.net(d), g=self.net(g), s=self.net(s), b=self.net("VSS")), name=name)
+
+    def pmos(self, name, params, d, g, s):
+        self.module.add(HV_PMOS(params)(d=self.net(d), g=self.net(g), s=self.net(s), b=self.net("VDD")), name=name)
+
+    def inverter(self, name, a, y, p=LOGIC_P, n=LOGIC_N):
+        self.pmos(f"{name}_up", p, y, a, "VDD")
+        self.nmos(f"{name}_down", n, y, a, "VSS")
+
+    def nor(self, name, inputs, y, p=LOGIC_P, n=LOGIC_N):
+        source = "VDD"
+        for at, a in enumerate(inputs):
+            drain = y if at == len(inputs) - 1 else f"{name}_p{at}"
+            self.pmos(f"{name}_up{at}", p, drain, a, source)
+            self.nmos(f"{name}_down{at}", n, y, a, "VSS")
+            source = drain
+
+    def slow_inverter(self, name, a, y):
+        """Two narrow devices in series on each side."""
+        self.pmos(f"{name}_up0", NARROW_P, f"{name}_p", a, "VDD")
+        self.pmos(f"{name}_up1", NARROW_P, y, a, f"{name}_p")
+        self.nmos(f"{name}_down0", NARROW_N, f"{name}_n", a, "VSS")
+        self.nmos(f"{name}_down1", NARROW_N, y, a, f"{name}_n")
+
+
+def sensor():
+    module = h.Module(name="yo_cscd")
+    for port in ("SENSE", "REQ", "CLR"):
+        module.add(h.Input(name=port))
+    module.add(h.Output(name="DONE"))
+    module.add(h.Inout(name="VDD"))
+    module.add(h.Inout(name="VSS"))
+    cell = Sensor(module)
+
+    # BIAS
+    # A copy of the gate's diode PMOS carries the current of a stack of narrow NMOS with gates on VDD,
+    # so the pre-bias and the reference follow a pull-down current over the corners.
+    cell.pmos("bias_diode", CVSL_DIODE, "bias", "bias", "VDD")
+    for at in range(BIAS_STACK):
+        source = "VSS" if at == BIAS_STACK - 1 else f"stack{at}"
+        cell.nmos(f"bias_stack{at}", NARROW_N, "bias" if at == 0 else f"stack{at - 1}", "VDD", source)
+    cell.pmos("prebias", IhpMosHvParams(w=1.2 * µ, l=0.45 * µ), "SENSE", "bias", "VDD")
+    cell.pmos("reference", IhpMosHvParams(w=1.8 * µ, l=0.45 * µ), "compare", "bias", "VDD")
+
+    # INPUT MIRROR
+    cell.nmos("input_diode", IhpMosHvParams(w=3.2 * µ, l=0.45 * µ), "SENSE", "SENSE", "VSS")
+    cell.nmos("input_mirror", IhpMosHvParams(w=3.2 * µ, l=0.45 * µ), "compare", "SENSE", "VSS")
+
+    # CLAMPED COMPARATOR
+    # Source followers from the inverter output hold the comparison node near the inverter threshold.
+    cell.inverter("amplify", "compare", "amplified")
+    cell.nmos("clamp_up", IhpMosHvParams(w=4.0 * µ, l=0.45 * µ), "VDD", "amplified", "compare")
+    cell.pmos("clamp_down", LOGIC_P, "VSS", "amplified", "compare")
+
+    # The first buffer switches high on the amplified node, so BUSY falls as soon as the upper clamp lets go.
+    cell.inverter("slice", "amplified", "sliced", IhpMosHvParams(w=2.0 * µ, l=0.45 * µ), NARROW_N)
+    cell.inverter("sensed", "sliced", "sensed")
+
+    # REQUEST PULSE
+    cell.inverter("request_invert", "REQ", "request_b")
+    previous = "REQ"
+    for at in range(PULSE_STAGES):
+        cell.slow_inverter(f"request_delay{at}", previous, f"request_delay{at}")
+        previous = f"request_delay{at}"
+    cell.nor("pulse", ["request_b", previous], "pulse")
+
+    # BUSY
+    cell.nor("busy_or", ["sensed", "pulse"], "busy_b", BUSY_P, BUSY_N)
+    cell.inverter("busy", "busy_b", "BUSY", BUSY_P, BUSY_N)
+
+    # HOLD-OFF
+    # BUSY clears every stage at once, and a low BUSY ripples through them.
+    held = "BUSY"
+    for at in range(HOLD_STAGES):
+        cell.nor(f"hold{at}", ["BUSY", held], f"idle{at}")
+        cell.inverter(f"hold_invert{at}", f"idle{at}", f"held{at}")
+        held = f"held{at}"
+
+    # ENABLE
+    cell.nor("enable", ["request_b", "CLR"], "enable")
+    cell.inverter("enable_invert", "enable", "enable_b")
+
+    # ARM
+    # The pulse sets the arm latch, and the delayed request, high only once the pulse is over, lets it act.
+    cell.nor("arm_set", ["pulse", "armed"], "arm_b")
+    cell.nor("arm_hold", ["arm_b", "enable_b"], "armed")
+    cell.inverter("arm_invert", "armed", "armed_b")
+    cell.inverter("idle_invert", f"idle{HOLD_STAGES - 1}", "idle_b")
+    cell.nor("set", ["armed_b", f"request_delay{PULSE_STAGES - 2}", "idle_b"], "set")
+
+    # DONE LATCH
+    cell.nor("done_set", ["set", "DONE"], "done_b")
+    cell.nor("done_hold", ["done_b", "enable_b"], "DONE")
+    return module
+
+
+yo_cscd = sensor()

@@ -1,0 +1,1 @@
+* the deck without its log

@@ -16,7 +16,7 @@ yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing 
 | `make views` | copies freshly built views over the committed ones after a change to their sources, and writes the characterisation cost |
 | `make datasheets` | writes the datasheets from the committed views and the bench figures of the last whole signoff run |
 
-The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml.
+The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml. A cell described with `drawn = false`, as yo_cscd is until its layout is drawn, has its schematic only.
 
 `make block` takes its floorplan from three variables, named and meant as in the OpenROAD flow scripts and given like `make block CORE_UTILIZATION=65`. Their defaults give the block its three rows of 80 sites.
 
@@ -42,4 +42,4 @@ The project needs the `signoff` command, which judges what we built: DRC and LVS
 | benches/ | SPICE decks |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, with tests/cases (our inputs) and tests/fixtures (inputs from elsewhere) |
-| doc/ | template, stick format, characterisation, datasheets, design review |
+| doc/ | template, stick format, characterisation, the current sensor, datasheets, design review |
