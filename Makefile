@@ -111,10 +111,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 SENSOR_BENCHES := cscd_trip cscd_one_gate cscd_req_only cscd_idle
+TIMING_BENCHES := cscd_chain cscd_burst cscd_skew
 
 signoff: block
 	signoff run signoff/yokedrail.toml
 	@$(PYTHON) -m yokedrail.benchcost build/signoff/yokedrail/spec $(SENSOR_BENCHES)
+	@$(PYTHON) -m yokedrail.benchcost build/signoff/yokedrail/spec $(TIMING_BENCHES)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

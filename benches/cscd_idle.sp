@@ -81,7 +81,7 @@ Bramp 0 sense I = 24u * v(ramp_shape)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1750n 0 0.5n
+tran 0.1n 1750n 0 1n
 rusage time
 meas tran sensor_supply avg i(Vsupply) from=900n to=1000n
 let sensor_supply_ua = sensor_supply * 1e6

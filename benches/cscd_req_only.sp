@@ -8,7 +8,7 @@
 * CLR rises with the supply and falls after the reset token has reached every gate.
 * A second CLR pulse of 1 ns comes after DONE has risen in the last request, while REQ stays high.
 Vdd vdd 0 pwl(0 0 5n {vdd})
-Vclr clr 0 pwl(0 0 5n {vdd} 30n {vdd} 30.1n 0 140n 0 140.1n {vdd} 141n {vdd} 141.1n 0)
+Vclr clr 0 pwl(0 0 5n {vdd} 30n {vdd} 30.1n 0 108n 0 108.1n {vdd} 109n {vdd} 109.1n 0)
 Va_b a_b 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0)
 Vb_b b_b 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0)
 
@@ -19,8 +19,8 @@ Vpin sense pin 0
 Cwire sense 0 50f
 
 * REQUESTS
-* REQ rises every 30 ns from 40 ns and stays high for 15 ns.
-Vreq req 0 pulse(0 {vdd} 40n 0.1n 0.1n 15n 30n 4)
+* REQ rises every 20 ns from 40 ns and stays high for 12 ns.
+Vreq req 0 pulse(0 {vdd} 40n 0.1n 0.1n 12n 20n 4)
 
 * SENSED GATES
 * All sixteen take the reset token and hold it through the spacer.
@@ -76,15 +76,15 @@ Czb16 zb16 0 12.3f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 170n 0 0.5n
+tran 0.1n 125n 0 0.5n
 rusage time
 meas tran pulse_rise when v(xsensor.pulse)={vdd/2} rise=1 from=35n
 meas tran pulse_fall when v(xsensor.pulse)={vdd/2} fall=1 from=35n
 meas tran busy_fall when v(xsensor.busy)={vdd/2} fall=1 from=35n
 meas tran done_rise when v(done)={vdd/2} rise=1 from=35n
-meas tran clear_rise when v(clr)={vdd/2} rise=1 from=100n
-meas tran done_fall when v(done)={vdd/2} fall=1 from=138n
-meas tran done_after_clear max v(done) from=142n to=145n
+meas tran clear_rise when v(clr)={vdd/2} rise=1 from=90n
+meas tran done_fall when v(done)={vdd/2} fall=1 from=107n
+meas tran done_after_clear max v(done) from=110n to=112n
 let pulse_ns = (pulse_fall - pulse_rise) * 1e9
 let hold_off_ns = (done_rise - busy_fall) * 1e9
 let clear_ns = (done_fall - clear_rise) * 1e9

@@ -70,10 +70,10 @@ Cz16 z16 0 12.3f
 Czb16 zb16 0 12.3f
 
 * IDEAL CURRENTS INTO SENSE
-* The first run ramps the current up over 2 us and down over 2 us. The second run applies steps of
+* The first run ramps the current up over 1.5 us and down over 1.5 us. The second run applies steps of
 * 97% to 104% of the mean of the two ramp trips, each for 100 ns and 40 ns apart.
 .param ramp=24u step=0
-Vramp_shape ramp_shape 0 pwl(0 0 100n 0 2100n 1 4100n 0)
+Vramp_shape ramp_shape 0 pwl(0 0 100n 0 1600n 1 3100n 0)
 Bramp 0 sense I = {ramp} * v(ramp_shape)
 Vstep_shape step_shape 0 pwl(0 0 100n 0 100.1n 0.97 200n 0.97 200.1n 0
 + 240n 0 240.1n 0.98 340n 0.98 340.1n 0
@@ -87,10 +87,10 @@ Bstep 0 sense I = {step} * v(step_shape)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 4150n 0 5n
+tran 0.1n 3150n 0 5n
 rusage time
 meas tran ramp_up_trip find i(Vpin) when v(xsensor.busy)={vdd/2} rise=1 from=100n
-meas tran ramp_down_trip find i(Vpin) when v(xsensor.busy)={vdd/2} fall=1 from=2100n
+meas tran ramp_down_trip find i(Vpin) when v(xsensor.busy)={vdd/2} fall=1 from=1600n
 wrdata ramp.txt i(Vpin) v(xsensor.busy) v(vdd) v(ramp_shape)
 let ramp_trip = (ramp_up_trip + ramp_down_trip) / 2
 alterparam ramp = 0

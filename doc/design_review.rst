@@ -30,9 +30,9 @@ is not built yet names the part that will carry it.
      - The cvsl_sense bench sets yo_cvsl_and2's mirror against the planned
        trip current (row cvsl_sense_peak, at least 2). The cscd_one_gate
        bench of yo_cscd (rows one_gate_peak and one_gate_busy) passes on the
-       sensor's schematic. Its cscd_chain bench and single-bit ripple vectors
-       at ss in the demonstrator bench yo_demo_add2 are not built yet and are
-       listed in signoff/pending.
+       sensor's schematic, and so does its cscd_chain bench. Single-bit
+       ripple vectors at ss in the demonstrator bench yo_demo_add2 are not
+       built yet and are listed in signoff/pending.
    * - R2
      - In the return to zero the CVSL logic holds and draws no current, so
        DONE could fall only through a request stage too small to trip the
@@ -65,9 +65,10 @@ is not built yet names the part that will carry it.
        is clamped. The lag row is stated for a burst of that many gates
        switching together, and idle is measured 1 us after the last
        transition.
-     - The cscd_idle bench of yo_cscd (row idle_quiescent) passes on the
-       sensor's schematic. The cscd_burst bench is not built yet, and both
-       rows are listed in signoff/pending.
+     - The cscd_burst bench (rows burst_lag_typical and burst_lag_slow) and
+       the cscd_idle bench (row idle_quiescent) of yo_cscd pass on the
+       sensor's schematic. The rows stay in signoff/pending until the layout
+       exists.
    * - R5
      - A trip band of 5 to 20 uA allows a trip above one gate's peak current.
        The comparator integrates charge, so a step bench with a 10 ns window
@@ -203,10 +204,13 @@ must follow and keep the case open in signoff/pending.
      - Operands that arrive apart let a BUSY fall from the first operand's
        activity set DONE after REQ rises, before the second operand's current
        has reached the comparator. R2 then takes a partial sum.
-     - DONE sets only after the BUSY pulse of the request stage has begun, and
-       that pulse outlasts the worst delay from data to BUSY. A bench of
-       yo_cscd sweeps the second operand's arrival across the BUSY fall.
-     - The skew bench of yo_cscd, not built yet.
+     - DONE sets only from an armed state, which the end of the request
+       pulse sets, and that pulse outlasts the worst delay from data to BUSY.
+       A bench of yo_cscd sweeps the second operand's arrival across the BUSY
+       fall.
+     - The cscd_skew bench of yo_cscd (row skew_early_done), which passes on
+       the sensor's schematic. The row stays in signoff/pending until the
+       layout exists.
    * - S2
      - A strike with REQ and DONE low can raise a false DONE pulse that opens
        the DONE gates while R2 is empty, and the upset study counts a false
@@ -286,7 +290,9 @@ on the first-size yo_cvsl_and2.
        before the last output reaches 90% of its swing.
      - DONE rises only after BUSY has stayed low for a designed hold-off,
        made by a chain of five NOR and inverter stages (doc/sensor.rst).
-     - The cscd_chain and cscd_skew benches of yo_cscd, not built yet.
+     - The cscd_chain bench (rows done_after_outputs and
+       done_after_current) and the cscd_skew bench (row skew_early_done) of
+       yo_cscd, which pass on the sensor's schematic.
    * - V2
      - A REQ held high through a reset sets DONE when CLR falls, with no
        request pulse and no sensing.

@@ -124,7 +124,7 @@ open in signoff/pending until the layout exists.
      - tt_3p30V_25C
      - ss_3p00V_125C
      - Row
-   * - DC trip current, mean of a 2 us ramp up and down (cscd_trip)
+   * - DC trip current, mean of a 1.5 us ramp up and down (cscd_trip)
      - 10.65 uA
      - 6.51 uA
      -
@@ -133,7 +133,7 @@ open in signoff/pending until the layout exists.
      - 6.51 uA
      -
    * - step_vs_dc_pct (cscd_trip)
-     - 0.0001
+     - 0.00004
      - 0.0096
      - trip_agreement, at most 5
    * - One gate's sensed peak (cscd_one_gate)
@@ -177,7 +177,7 @@ open in signoff/pending until the layout exists.
      - 0
      - idle_false_done, at most 0
    * - quiescent_over_trip, 1 us after the last transition (cscd_idle)
-     - 2.0e-7
+     - 1.8e-7
      - 9.5e-5
      - idle_quiescent, at most 0.25
    * - Sensor supply current, idle (cscd_idle)
@@ -185,14 +185,81 @@ open in signoff/pending until the layout exists.
      - 80 uA
      -
 
-The step and the DC trip agree to within the step size, because the clamped comparator flips within 100 ns once
-the current is 1% above the trip. The two ramp crossings lie 2.1% (tt) and 4.7% (ss) apart, so a single ramp of
-this speed would read a few percent off. The request pulse ends 1.97 ns (tt) and 3.19 ns (ss) after REQ rises,
+The step and the DC trip agree to within the step size. At both corners the step of 100% of the ramp trip raised
+BUSY within its 100 ns window and the step of 99% did not, so the figure resolves the trip to 1%. The two ramp
+crossings lie 2.7% (tt) and 5.8% (ss) apart, so a single ramp of this speed would read a few percent off. The request pulse ends 1.97 ns (tt) and 3.19 ns (ss) after REQ rises,
 0.67 ns and 1.12 ns after BUSY has risen from the slowest gate edge.
 
 Every pipeline stage pays the sensor's supply current. It is lower than the first prototype's 182 uA (tt) and
 102 uA (ss). The bias branch, the pre-bias, the reference and the comparator's inverter, which sits at its
 threshold by design, carry nearly all of it.
+
+Timing after a chain, a burst and a skewed operand
+===================================================
+
+Three benches check the promise of the scheme: DONE never rises while the logic still switches, and rises soon
+after it stops. Each starts from a ramped supply, CLR and the reset token, and judges DONE against the moment the
+last output crosses 90% of its settled swing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Bench
+     - Stimulus
+   * - cscd_chain
+     - Eight yo_cvsl_and2 in a chain, one sensed gate a stage, and eight idle gates. The token A=1 B=1 enters the
+       first stage as REQ rises, and Z ripples down the chain. A ramp afterwards gives the DC trip, so the bench
+       also finds the last moment the sensed current falls below it.
+   * - cscd_burst
+     - Sixteen gates take the token A=1 B=1 as REQ rises, so sixteen Z rise and sixteen ZB fall together.
+   * - cscd_skew
+     - The high bit x1 & y1 and the low bit x0 & y0 of two operands, and fourteen idle gates. After the reset
+       token 10+10 the operands alternate between 01+01 and 10+10 (design review S1). Operand x arrives first,
+       and y follows by the lead as REQ rises. The 13 leads run from 0 to 6 ns in steps of 0.5 ns, past the
+       longest data-to-BUSY delay at ss, so x's BUSY pulse falls before REQ rises at some leads and after it at
+       others. benches/cscd_skew.py writes the deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (bench)
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+     - Row
+   * - margin_output_ns, DONE rise after the last output of the chain (cscd_chain)
+     - 2.13
+     - 3.33
+     - done_after_outputs, at least 0
+   * - margin_current_ns, DONE rise after the current's last fall below the trip (cscd_chain)
+     - 2.24
+     - 3.53
+     - done_after_current, at least 0
+   * - lag_ns, DONE rise after the last of 32 outputs (cscd_burst)
+     - 2.58
+     - 4.07
+     - burst_lag_typical, at most 3 at tt, and burst_lag_slow, at most 6 at ss
+   * - early_done over 13 leads (cscd_skew)
+     - 0
+     - 0
+     - skew_early_done, at most 0
+   * - Least margin of DONE over the last output (cscd_skew)
+     - 2.15 ns
+     - 3.40 ns
+     -
+   * - Leads at which x's BUSY fell before REQ rose, and at which BUSY was still high as REQ rose (cscd_skew)
+     - 8 and 2
+     - 6 and 3
+     -
+
+The hold-off and the request pulse are those of the first benches (1.28 and 1.66 ns at tt, 1.99 and 2.73 ns at
+ss). The chain shows what the hold-off covers. With the trip at about a third of one gate's peak, the sensed
+current falls below the trip late in the edge, only 0.11 ns (tt) and 0.19 ns (ss) before the last output reaches
+90%. The schematic what-ifs of design review V1 timed the unsensed tail from the fall below half the peak, which
+comes earlier. DONE rises 2.24 ns (tt) and 3.53 ns (ss) after the fall below the trip, the comparator's recovery
+plus the hold-off, which leaves 2.13 ns and 3.33 ns after the last output. The burst lag keeps 0.42 ns of its
+3 ns at tt, so the hold-off cannot grow by much without a faster comparator.
 
 Mismatch
 ========
@@ -200,17 +267,42 @@ Mismatch
 The stretch row one_gate_mismatch runs cscd_one_gate in 30 mismatch samples at tt. In the sign-off run above,
 29 samples gave one BUSY pulse and sample 24 gave none: its DC trip was 18.8 uA against a spread of 5.6 to
 18.8 uA, because the trip is the small difference of the reference and the pre-bias. The row stands in
-signoff/pending as plan:stretch:one_gate_mismatch. Longer devices in the bias mirrors, or a smaller pre-bias
-at the cost of a slower SENSE node, would narrow the spread.
+signoff/pending as plan:stretch:one_gate_mismatch. Two ways to narrow the spread are not tried yet: longer
+devices, as series stacks, in the pre-bias and reference mirrors, and a smaller pre-bias at the cost of a slower
+SENSE node.
 
 Cost
 ====
 
 Each sensor deck ends its analyses with ``rusage time``, and ``make signoff`` prints the sum of ngspice's
-analysis times over the four benches with ``python -m yokedrail.benchcost``. In the sign-off run above they took
-3.73 core-minutes at tt and 3.69 at ss, within the 4 core-minutes a corner that the sensor benches are allowed.
-The 30 mismatch samples of the stretch row took another 22.60 core-minutes at tt, which that budget does not
-cover, and signoff/pending lists it as plan:budget:one_gate_mismatch.
+analysis times with ``python -m yokedrail.benchcost``, once for the four first benches and once for the timing
+benches. The figure grows when other jobs share the cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Benches, in the sign-off run above
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+     - Budget
+   * - cscd_trip, cscd_one_gate, cscd_req_only and cscd_idle (core-minutes)
+     - 3.56
+     - 3.41
+     - 4 a corner
+   * - cscd_chain, cscd_burst and cscd_skew (core-minutes)
+     - 4.84
+     - 4.20
+     -
+   * - 30 mismatch samples of cscd_one_gate for the stretch row (core-minutes)
+     - 22.81
+     -
+     -
+
+The four first benches fit their budget. With the timing benches the sensor takes 8.40 core-minutes at tt and
+7.61 at ss, and with the mismatch samples 31.2 at tt. signoff/pending lists both excesses
+(plan:budget:sensor_benches and plan:budget:one_gate_mismatch). cscd_skew's 13 handshakes are most of the
+timing benches' share.
 
 Second simulation
 =================
@@ -221,10 +313,14 @@ tests/test_cscd.py compares each figure once with a second simulation or a secon
 - One gate's peak and BUSY pulse against ngspice measures of a second run of the bench.
 - Each DONE of cscd_req_only, the idle current and the absence of DONE in cscd_idle against ngspice measures of
   second runs.
+- The burst lag and both chain margins against ngspice measures of second runs, with 90% of the supply standing
+  for 90% of the settled swing.
+- Three leads of the skew sweep (0, 3 and 6 ns), written by the same generator, against ngspice measures of the
+  run that the script reads.
+- The committed skew deck against its generator's output.
 
 Not yet built
 =============
 
-The chain, burst and skew benches (rows done_after_outputs, done_after_current, burst_lag_typical,
-burst_lag_slow and skew_early_done), the layout of height 2 with its own ties, the Liberty and Verilog views,
-the routed block and the SENSE and DONE swap fault come in later issues.
+The layout of height 2 with its own ties, the Liberty and Verilog views, the datasheet, the routed block and the
+SENSE and DONE swap fault come in a later issue.

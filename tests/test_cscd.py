@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -155,6 +156,58 @@ def test_a_ramp_before_the_idle_microsecond_is_refused(capsys, tmp_path):
     assert "before the idle current is read at 1020 ns" in printed.err
 
 
+# BURST, CHAIN AND SKEW
+
+@pytest.mark.parametrize("case", ["burst_last_second", "burst_last_first"])
+def test_lag_counts_from_the_last_output(capsys, tmp_path, case):
+    code, figures, printed = run(capsys, "burst", write(tmp_path, case))
+    assert code == 0, printed.err
+    assert figures["lag_ns"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_lag_counts_from_90_percent_of_the_settled_swing(capsys, tmp_path):
+    code, figures, printed = run(capsys, "burst", write(tmp_path, "burst_settles_low"))
+    assert code == 0, printed.err
+    assert figures["lag_ns"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("burst_no_done", "DONE does not rise between REQ's rise at 40 ns and its fall at 70 ns"),
+    ("burst_twice", "the bench has 2 handshakes, not one"),
+    ("burst_no_switch", "no output switches between 30 and 70 ns"),
+    ("burst_request_stays", "does not fall again before the waveform ends"),
+    ("ramp", "has no column v(req)"),
+])
+def test_burst_refuses_what_it_cannot_decide(capsys, tmp_path, case, message):
+    code, figures, printed = run(capsys, "burst", write(tmp_path, case))
+    assert code == 1 and figures == {}
+    assert message in printed.err
+
+
+@pytest.mark.parametrize("case, current", [("chain", 47 - (45.6 - 4.6 / 3)), ("chain_current_late", 47 - 51 + 10 / 3)])
+def test_chain_margins_from_the_outputs_and_the_current(capsys, tmp_path, case, current):
+    code, figures, printed = run(capsys, "chain", write(tmp_path, case))
+    assert code == 0, printed.err
+    assert figures["dc_trip_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["margin_output_ns"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["margin_current_ns"] == pytest.approx(current, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, least", [("skew_one_early", -2.5), ("skew_early_first", -1.5)])
+def test_skew_counts_early_done_and_the_least_margin(capsys, tmp_path, case, least):
+    code, figures, printed = run(capsys, "skew", write(tmp_path, case))
+    assert code == 0, printed.err
+    assert figures["early_done"] == 1 and figures["points"] == 3
+    assert figures["least_margin_ns"] == pytest.approx(least, abs=1e-6)
+    assert figures["busy_fell_before_request"] == 1 and figures["busy_high_at_request"] == 1
+
+
+def test_skew_needs_busy(capsys, tmp_path):
+    code, figures, printed = run(capsys, "skew", write(tmp_path, "burst_twice"))
+    assert code == 1 and figures == {}
+    assert "has no column v(xsensor.busy)" in printed.err
+
+
 # COMMAND LINE
 
 def test_wrong_file_count_is_refused(tmp_path):
@@ -235,7 +288,7 @@ def test_request_and_idle_figures_match_ngspice_measures(tmp_path):
     text = bench_with_measures(tmp_path / "requests", "cscd_req_only", [
         f"meas tran done{number} when v(done)=1.65 rise={number + 1}" for number in range(4)])
     dones = parse_measures(text, [f"done{number}" for number in range(4)])
-    assert all(40e-9 + 30e-9 * number < dones[f"done{number}"] < 55e-9 + 30e-9 * number for number in range(4))
+    assert all(40e-9 + 20e-9 * number < dones[f"done{number}"] < 52e-9 + 20e-9 * number for number in range(4))
     assert signed_off("cscd_req_only")["missed_done"] == 0
 
     text = bench_with_measures(tmp_path / "idle", "cscd_idle", [
@@ -244,3 +297,77 @@ def test_request_and_idle_figures_match_ngspice_measures(tmp_path):
     figures = signed_off("cscd_idle")
     assert found["done_high"] < 0.1 and figures["false_done"] == 0
     assert figures["quiescent_ua"] == pytest.approx(abs(found["quiet"]) * 1e6, rel=0.05)
+
+
+def output_measures(names, corner):
+    """ngspice measures of the last 90% crossing of each output after REQ rises, from 10% to 90% of the supply."""
+    lines = []
+    for name in names:
+        rising = not name.startswith("zb")
+        level = corner.vdd * (0.9 if rising else 0.1)
+        lines.append(f"meas tran cross_{name} when v({name})={level:g} {'rise' if rising else 'fall'}=last from=40n")
+    return lines
+
+
+def test_burst_lag_matches_ngspice_measures(tmp_path):
+    corner = typical()
+    names = [f"z{number}" for number in range(1, 17)] + [f"zb{number}" for number in range(1, 17)]
+    text = bench_with_measures(tmp_path, "cscd_burst", output_measures(names, corner) + [
+        f"meas tran done_at when v(done)={corner.vdd / 2:g} rise=1 from=40n"])
+    found = parse_measures(text, [f"cross_{name}" for name in names] + ["done_at"])
+    lag_ns = (found["done_at"] - max(found[f"cross_{name}"] for name in names)) * 1e9
+    assert signed_off("cscd_burst")["lag_ns"] == pytest.approx(lag_ns, abs=0.05)
+
+
+def test_chain_margins_match_ngspice_measures(tmp_path):
+    corner = typical()
+    names = [f"z{number}" for number in range(1, 9)] + [f"zb{number}" for number in range(1, 9)]
+    figures = signed_off("cscd_chain")
+    text = bench_with_measures(tmp_path, "cscd_chain", output_measures(names, corner) + [
+        f"meas tran done_at when v(done)={corner.vdd / 2:g} rise=1 from=40n",
+        f"meas tran current_at when i(Vpin)={figures['dc_trip_ua'] * 1e-6:g} fall=last from=40n to=80n"])
+    found = parse_measures(text, [f"cross_{name}" for name in names] + ["done_at", "current_at"])
+    assert figures["margin_output_ns"] == pytest.approx((found["done_at"] - max(found[f"cross_{name}"] for name in names)) * 1e9, abs=0.05)
+    assert figures["margin_current_ns"] == pytest.approx((found["done_at"] - found["current_at"]) * 1e9, abs=0.05)
+
+
+def skew_generator():
+    spec = importlib.util.spec_from_file_location("cscd_skew", ROOT / "benches" / "cscd_skew.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_skew_deck_is_the_generator_output():
+    module = skew_generator()
+    assert module.deck() == (ROOT / "benches" / "cscd_skew.sp").read_text(), "benches/cscd_skew.sp is stale: run the generator"
+
+
+def test_skew_points_match_ngspice_measures(tmp_path):
+    """Three leads of the sweep, measured by ngspice in the same run as the script reads."""
+    module = skew_generator()
+    module.LEADS_NS = [0.0, 3.0, 6.0]
+    corner = typical()
+    body = module.deck().replace("{vdd/2}", f"{corner.vdd / 2:g}").splitlines()[1:]
+    at = body.index(".endc")
+    lines, names = [], []
+    for number in range(3):
+        start = module.FIRST_NS + module.PERIOD_NS * number
+        window = f"from={start}n to={start + module.REQUEST_NS}n"
+        lines.append(f"meas tran done{number} when v(done)={corner.vdd / 2:g} rise=1 {window}")
+        # The even handshakes take 10+10 to 01+01, so z1 falls and z2 rises, and the odd ones the reverse.
+        for output, rising in (("z1", number % 2), ("zb1", 1 - number % 2), ("z2", 1 - number % 2), ("zb2", number % 2)):
+            level = corner.vdd * (0.9 if rising else 0.1)
+            lines.append(f"meas tran {output}_{number} when v({output})={level:g} {'rise' if rising else 'fall'}=last {window}")
+            names.append(f"{output}_{number}")
+    deck = "\n".join(header(corner) + body[:at] + lines + body[at:]) + "\n"
+    text, _ = run_deck(tmp_path, deck, KIT_ROOT)
+    found = parse_measures(text, [f"done{number}" for number in range(3)] + names)
+    margins = [(found[f"done{number}"] - max(found[name] for name in names if name.endswith(f"_{number}"))) * 1e9
+               for number in range(3)]
+    printed = subprocess.run([sys.executable, "-m", "yokedrail.cscd", "skew", str(tmp_path / "skew.txt")], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", printed, re.M)}
+    assert figures["points"] == 3
+    assert figures["early_done"] == sum(margin < 0 for margin in margins)
+    assert figures["least_margin_ns"] == pytest.approx(min(margins), abs=0.05)

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import re
 import sys
 
 from yokedrail.waveform import WaveformError, crossings, read_scaled, value_at
@@ -179,6 +180,95 @@ def idle(wave, trip):
     return {"false_done": false_done, "quiescent_ua": quiescent, "quiescent_over_trip": quiescent / trip.mean_ua}
 
 
+# HANDSHAKES
+
+def handshakes(wave):
+    """(start, request, end) of each handshake: from CLR's fall or the previous REQ fall, through REQ's rise,
+    to REQ's fall."""
+    time, level = wave["time"], half_supply(wave)
+    clear = crossings(time, wave["v(clr)"], level, rising=False)
+    if not clear:
+        raise SensorError("CLR never falls")
+    rises = [moment for moment in crossings(time, wave["v(req)"], level, rising=True) if moment > clear[-1]]
+    falls = crossings(time, wave["v(req)"], level, rising=False)
+    if not rises:
+        raise SensorError("REQ never rises after CLR falls")
+    found, start = [], clear[-1]
+    for rise in rises:
+        end = next((moment for moment in falls if moment > rise), None)
+        if end is None:
+            raise SensorError(f"REQ rises at {rise:g} ns and does not fall again before the waveform ends")
+        found.append((start, rise, end))
+        start = end
+    return found
+
+
+def last_output(wave, outputs, start, end):
+    """The last moment at which an output that switches between start and end crosses 90% of its settled swing."""
+    time, half = wave["time"], half_supply(wave)
+    found = {}
+    for name in outputs:
+        before, after = value_at(time, wave[name], start), value_at(time, wave[name], end)
+        if abs(after - before) < half:
+            continue
+        moments = inside(crossings(time, wave[name], before + 0.9 * (after - before), after > before), start, end)
+        if not moments:
+            raise SensorError(f"{name} settles from {before:.3g} to {after:.3g} V without a crossing inside its handshake")
+        found[name] = moments[-1]
+    if not found:
+        raise SensorError(f"no output switches between {start:g} and {end:g} ns")
+    last = max(found, key=found.get)
+    return last, found[last]
+
+
+def done_rise(wave, request, end):
+    rises = inside(crossings(wave["time"], wave["v(done)"], half_supply(wave), rising=True), request, end)
+    if not rises:
+        raise SensorError(f"DONE does not rise between REQ's rise at {request:g} ns and its fall at {end:g} ns")
+    return rises[0]
+
+
+def outputs_of(wave):
+    return sorted(name for name in wave if re.fullmatch(r"v\(zb?\d+\)", name))
+
+
+def burst(wave):
+    """DONE rise minus the last output's 90% crossing, in the one handshake of the bench."""
+    (start, request, end), *others = handshakes(wave)
+    if others:
+        raise SensorError(f"the bench has {len(others) + 1} handshakes, not one")
+    name, last = last_output(wave, outputs_of(wave), start, end)
+    return {"lag_ns": done_rise(wave, request, end) - last}
+
+
+def chain(wave, trip):
+    """DONE rise minus the last output's 90% crossing and minus the last fall of the sensed current below the trip."""
+    (start, request, end), *others = handshakes(wave)
+    if others:
+        raise SensorError(f"the bench has {len(others) + 1} handshakes, not one")
+    done = done_rise(wave, request, end)
+    _, last = last_output(wave, outputs_of(wave), start, end)
+    below = inside(crossings(wave["time"], wave[CURRENT], trip.mean_ua, rising=False), start, end)
+    if not below:
+        raise SensorError(f"the sensed current never falls through the trip of {trip.mean_ua:.4g} uA in the handshake")
+    return {"margin_output_ns": done - last, "margin_current_ns": done - below[-1]}
+
+
+def skew(wave):
+    """Handshakes in which DONE rises before the last output's 90% crossing, the least margin of all, and how
+    many handshakes had BUSY fall before REQ rose or still high as it rose."""
+    time, level = wave["time"], half_supply(wave)
+    falls = crossings(time, wave[BUSY], level, rising=False)
+    margins, fell, high = [], 0, 0
+    for start, request, end in handshakes(wave):
+        _, last = last_output(wave, outputs_of(wave), start, end)
+        margins.append(done_rise(wave, request, end) - last)
+        fell += bool(inside(falls, start, request))
+        high += value_at(time, wave[BUSY], request) >= level
+    return {"early_done": sum(margin < 0 for margin in margins), "points": len(margins), "least_margin_ns": min(margins),
+            "busy_fell_before_request": fell, "busy_high_at_request": high}
+
+
 # COMMAND LINE
 
 def trip_figures(ramp_path, step_path):
@@ -190,7 +280,7 @@ def trip_figures(ramp_path, step_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yokedrail.cscd")
-    parser.add_argument("bench", choices=["trip", "one_gate", "req_only", "idle"])
+    parser.add_argument("bench", choices=["trip", "one_gate", "req_only", "idle", "burst", "chain", "skew"])
     parser.add_argument("waveforms", nargs="+", help="the files that the bench writes with wrdata")
     args = parser.parse_args(argv)
     wanted = {"trip": 2}.get(args.bench, 1)
@@ -207,10 +297,19 @@ def main(argv=None):
             values = {"dc_trip_ua": trip.mean_ua, **one_gate(wave, trip)}
         elif args.bench == "req_only":
             values = missed_requests(read_scaled(args.waveforms[0], ("v(req)", "v(done)", SUPPLY)))
-        else:
+        elif args.bench == "idle":
             wave = read_scaled(args.waveforms[0], (CURRENT, BUSY, "v(done)", "v(clr)", "v(a_b)", "v(b_b)", SUPPLY, RAMP))
             trip = ramp_trip(wave)
             values = {"dc_trip_ua": trip.mean_ua, **idle(wave, trip)}
+        elif args.bench == "chain":
+            wave = read_scaled(args.waveforms[0], (CURRENT, BUSY, "v(req)", "v(done)", "v(clr)", SUPPLY, RAMP))
+            trip = ramp_trip(wave)
+            values = {"dc_trip_ua": trip.mean_ua, **chain(wave, trip)}
+        else:
+            wave = read_scaled(args.waveforms[0], ("v(req)", "v(done)", "v(clr)", SUPPLY, *(BUSY,) * (args.bench == "skew")))
+            if not outputs_of(wave):
+                raise SensorError(f"{args.waveforms[0]}: no output column v(zN) or v(zbN)")
+            values = (burst if args.bench == "burst" else skew)(wave)
     except (SensorError, WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -131,6 +131,48 @@ def idle(done_rises=(), ramp_start=1100):
                  high([(10, 20)]), high([(10, 20)]), supply, shape)
 
 
+# HANDSHAKES
+
+def outputs(rises, settle=HIGH):
+    """Z columns that rise from 0 at the given ns to settle, each crossing 90% of settle 1 ns after it starts."""
+    return [lambda at, start=start: min(max((at - start) / (1 / 0.9), 0.0), 1.0) * settle for start in rises]
+
+
+def handshaking(requests, dones, rises, settle=HIGH, current=None, ramp=None, stop=None, busy=None):
+    """CLR falls at 30 ns. Each request is (rise, fall) in ns, DONE rises at the given ns and falls with REQ,
+    and each output column rises as outputs() draws it."""
+    columns = outputs(rises, settle)
+    done = [(moment, fall) for moment, (_, fall) in zip(dones, requests) if moment is not None]
+    last = max(fall for _, fall in requests) + 10
+    moments = [0, last if stop is None else stop, *around(30, *(moment for span in [*requests, *done] for moment in span))]
+    moments += [moment for start in rises for moment in (start, start + 1 / 0.9)]
+    header = "time v(req) v(done) v(clr) v(vdd) " + " ".join(f"v(z{number + 1})" for number in range(len(rises)))
+    functions = [high(requests), high(done), high([(0, 30)]), supply, *columns]
+    if current is not None:
+        header = "time i(vpin) v(xsensor.busy) v(ramp_shape) " + header.removeprefix("time ")
+        shape = ramp_shape(*ramp)
+        tripped = (ramp[0] + (ramp[1] - ramp[0]) * 10 / 24, ramp[2] - (ramp[2] - ramp[1]) * 10 / 24)
+        moments += [*current[0], ramp[0], ramp[1], ramp[2], ramp[2] + 20, *around(*tripped)]
+        functions = [lambda at: current[1](at) + 24e-6 * shape(at), high([tripped]), shape, *functions]
+    if busy is not None:
+        header += " v(xsensor.busy)"
+        moments += around(*(moment for span in busy for moment in span))
+        functions.append(high(busy))
+    moments = [moment for moment in moments if stop is None or moment <= stop]
+    return header, table(moments, *functions)
+
+
+def sensed(begin, top, end):
+    """Moments and a triangle of 30 uA from begin through top to end, in ns."""
+    def current(at):
+        if begin <= at <= top:
+            return 30e-6 * (at - begin) / (top - begin)
+        if top < at <= end:
+            return 30e-6 * (end - at) / (end - top)
+        return 0.0
+    return [begin, top, end], current
+
+
 CASES = {
     "ramp": (RAMP, ramp(991, 3201)),
     "ramp_twice": (RAMP, ramp(991, 3201, dips=(1500,))),
@@ -157,4 +199,17 @@ CASES = {
     "idle": (IDLE, idle()),
     "idle_false_done": (IDLE, idle(done_rises=(25, 500))),
     "idle_ramp_early": (IDLE, idle(ramp_start=1000)),
+    "burst_last_second": handshaking([(40, 70)], [45], [41, 43, 42]),
+    "burst_last_first": handshaking([(40, 70)], [45], [43, 41, 42]),
+    "burst_settles_low": handshaking([(40, 70)], [45], [41, 43], settle=3.0),
+    "burst_no_done": handshaking([(40, 70)], [None], [41, 43]),
+    "burst_twice": handshaking([(40, 70), (80, 100)], [45, 85], [41, 43]),
+    "burst_no_switch": handshaking([(40, 70)], [45], [100]),
+    "burst_request_stays": handshaking([(40, 1000)], [45], [41], stop=200),
+    "chain": handshaking([(40, 80)], [47], [41, 44], current=sensed(40, 41, 45.6), ramp=(100, 400, 700)),
+    "chain_current_late": handshaking([(40, 80)], [47], [41, 44], current=sensed(40, 41, 51), ramp=(100, 400, 700)),
+    "skew_one_early": handshaking([(40, 62), (70, 92), (100, 122)], [46, 73.5, 106.5], [44, 75, 105],
+                                   busy=[(38, 39.5), (69, 71), (101, 104)]),
+    "skew_early_first": handshaking([(40, 62), (70, 92), (100, 122)], [43.5, 77, 106.5], [44, 75, 105],
+                                     busy=[(38, 39.5), (69, 71), (101, 104)]),
 }

@@ -28,7 +28,7 @@ The build is incremental: each view is a file target with its true sources, so a
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, the routed block, logic, Liberty against fresh simulation, and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints.
+The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, the routed block, logic, Liberty against fresh simulation, and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints after the core-minutes that the sensor benches took.
 
 ## Repository
 
