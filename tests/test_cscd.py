@@ -173,6 +173,7 @@ def test_lag_counts_from_90_percent_of_the_settled_swing(capsys, tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("burst_no_done", "DONE does not rise between REQ's rise at 40 ns and its fall at 70 ns"),
+    ("burst_done_after_request", "DONE does not rise between REQ's rise at 40 ns and its fall at 70 ns"),
     ("burst_twice", "the bench has 2 handshakes, not one"),
     ("burst_no_switch", "no output switches between 30 and 70 ns"),
     ("burst_request_stays", "does not fall again before the waveform ends"),
@@ -200,6 +201,14 @@ def test_skew_counts_early_done_and_the_least_margin(capsys, tmp_path, case, lea
     assert figures["early_done"] == 1 and figures["points"] == 3
     assert figures["least_margin_ns"] == pytest.approx(least, abs=1e-6)
     assert figures["busy_fell_before_request"] == 1 and figures["busy_high_at_request"] == 1
+
+
+@pytest.mark.parametrize("case, early", [("skew_just_early", 1), ("skew_just_late", 0)])
+def test_done_just_before_the_last_output_is_early(capsys, tmp_path, case, early):
+    code, figures, printed = run(capsys, "skew", write(tmp_path, case))
+    assert code == 0, printed.err
+    assert figures["early_done"] == early
+    assert figures["least_margin_ns"] == pytest.approx(0.05 if early == 0 else -0.05, abs=1e-6)
 
 
 def test_skew_needs_busy(capsys, tmp_path):

@@ -161,13 +161,17 @@ def missed_requests(wave):
 
 # IDLE
 
+def clear_fall(wave):
+    clear = crossings(wave["time"], wave["v(clr)"], half_supply(wave), rising=False)
+    if not clear:
+        raise SensorError("CLR never falls")
+    return clear[-1]
+
+
 def idle(wave, trip):
     """DONE rises after CLR falls, and the sensed current a microsecond after the gates' last input transition."""
     time, level = wave["time"], half_supply(wave)
-    clear = crossings(time, wave["v(clr)"], level, rising=False)
-    if not clear:
-        raise SensorError("CLR never falls")
-    false_done = len(inside(crossings(time, wave["v(done)"], level, rising=True), clear[-1], time[-1] + 1))
+    false_done = len(inside(crossings(time, wave["v(done)"], level, rising=True), clear_fall(wave), time[-1] + 1))
     transitions = [moment for column in ("v(a_b)", "v(b_b)") for rising in (True, False)
                    for moment in crossings(time, wave[column], level, rising)]
     if not transitions:
@@ -186,14 +190,12 @@ def handshakes(wave):
     """(start, request, end) of each handshake: from CLR's fall or the previous REQ fall, through REQ's rise,
     to REQ's fall."""
     time, level = wave["time"], half_supply(wave)
-    clear = crossings(time, wave["v(clr)"], level, rising=False)
-    if not clear:
-        raise SensorError("CLR never falls")
-    rises = [moment for moment in crossings(time, wave["v(req)"], level, rising=True) if moment > clear[-1]]
+    start = clear_fall(wave)
+    rises = [moment for moment in crossings(time, wave["v(req)"], level, rising=True) if moment > start]
     falls = crossings(time, wave["v(req)"], level, rising=False)
     if not rises:
         raise SensorError("REQ never rises after CLR falls")
-    found, start = [], clear[-1]
+    found = []
     for rise in rises:
         end = next((moment for moment in falls if moment > rise), None)
         if end is None:
@@ -232,20 +234,23 @@ def outputs_of(wave):
     return sorted(name for name in wave if re.fullmatch(r"v\(zb?\d+\)", name))
 
 
-def burst(wave):
-    """DONE rise minus the last output's 90% crossing, in the one handshake of the bench."""
+def only_handshake(wave):
     (start, request, end), *others = handshakes(wave)
     if others:
         raise SensorError(f"the bench has {len(others) + 1} handshakes, not one")
-    name, last = last_output(wave, outputs_of(wave), start, end)
+    return start, request, end
+
+
+def burst(wave):
+    """DONE rise minus the last output's 90% crossing, in the one handshake of the bench."""
+    start, request, end = only_handshake(wave)
+    _, last = last_output(wave, outputs_of(wave), start, end)
     return {"lag_ns": done_rise(wave, request, end) - last}
 
 
 def chain(wave, trip):
     """DONE rise minus the last output's 90% crossing and minus the last fall of the sensed current below the trip."""
-    (start, request, end), *others = handshakes(wave)
-    if others:
-        raise SensorError(f"the bench has {len(others) + 1} handshakes, not one")
+    start, request, end = only_handshake(wave)
     done = done_rise(wave, request, end)
     _, last = last_output(wave, outputs_of(wave), start, end)
     below = inside(crossings(wave["time"], wave[CURRENT], trip.mean_ua, rising=False), start, end)

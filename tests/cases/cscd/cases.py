@@ -138,11 +138,11 @@ def outputs(rises, settle=HIGH):
     return [lambda at, start=start: min(max((at - start) / (1 / 0.9), 0.0), 1.0) * settle for start in rises]
 
 
-def handshaking(requests, dones, rises, settle=HIGH, current=None, ramp=None, stop=None, busy=None):
+def handshaking(requests, dones, rises, settle=HIGH, current=None, ramp=None, stop=None, busy=None, late=()):
     """CLR falls at 30 ns. Each request is (rise, fall) in ns, DONE rises at the given ns and falls with REQ,
-    and each output column rises as outputs() draws it."""
+    and each output column rises as outputs() draws it. A late DONE is a (rise, fall) span of its own."""
     columns = outputs(rises, settle)
-    done = [(moment, fall) for moment, (_, fall) in zip(dones, requests) if moment is not None]
+    done = [(moment, fall) for moment, (_, fall) in zip(dones, requests) if moment is not None] + list(late)
     last = max(fall for _, fall in requests) + 10
     moments = [0, last if stop is None else stop, *around(30, *(moment for span in [*requests, *done] for moment in span))]
     moments += [moment for start in rises for moment in (start, start + 1 / 0.9)]
@@ -203,6 +203,9 @@ CASES = {
     "burst_last_first": handshaking([(40, 70)], [45], [43, 41, 42]),
     "burst_settles_low": handshaking([(40, 70)], [45], [41, 43], settle=3.0),
     "burst_no_done": handshaking([(40, 70)], [None], [41, 43]),
+    "burst_done_after_request": handshaking([(40, 70)], [None], [41, 43], late=[(70.2, 75)]),
+    "skew_just_early": handshaking([(40, 62)], [44.95], [44], busy=[(41, 43)]),
+    "skew_just_late": handshaking([(40, 62)], [45.05], [44], busy=[(41, 43)]),
     "burst_twice": handshaking([(40, 70), (80, 100)], [45, 85], [41, 43]),
     "burst_no_switch": handshaking([(40, 70)], [45], [100]),
     "burst_request_stays": handshaking([(40, 1000)], [45], [41], stop=200),
