@@ -23,26 +23,46 @@ Each cell has one description, ``cells/CELL/CELL.toml``, which the Makefile, the
    * - ``[function]``
      - The Liberty function of each output. A port named here is an output.
    * - ``bias``
-     - Current pins held at a fixed voltage and not timed, such as the IDD pin of a CVSL cell at the sensor's input voltage.
+     - Current pins that are not timed. A number holds the pin at that voltage, such as the IDD pin of a CVSL cell at the sensor's input voltage. ``"open"`` leaves the pin to the cell, such as the SENSE input of yo_cscd, which the sensor biases itself.
    * - ``pairs``
      - The dual-rail input pairs. Both rails of a pair high is not a legal input.
    * - ``legal``
      - Any further condition on the inputs, which the pairs' condition joins.
    * - ``[state]``
-     - One node for each stored bit, with the expression that sets it and the one that resets it. The node holds when neither is true. A C-element with clear sets on ``A & B & !CLR`` and resets on ``CLR | !A & !B``.
+     - One node for each stored bit, with the expression that sets it and the one that resets it. The node holds when neither is true. A C-element with clear sets on ``A & B & !CLR`` and resets on ``CLR | !A & !B``. An expression may also read the stored level of any node, as below.
    * - ``[datasheet]``
-     - The kit cell the datasheet is set beside, and optionally a notes file and the sign-off rows it quotes.
+     - The kit cell the datasheet is set beside, and optionally a notes file, the sign-off rows it quotes and, under ``figures``, the figures that a bench prints, by bench name.
 
-VDD is the power port, VSS the ground port, a bias pin an ``inout`` current pin, and every other port that is no output is a signal input.
+VDD is the power port, VSS the ground port, a held bias pin an ``inout`` current pin, an open bias pin an ``input`` current pin, and every other port that is no output is a signal input.
 
-We derive the arcs from this. Every legal input vector and every stored state that it holds gives a starting point, and every single input edge from there that switches an output is an event. The events of one input and one output make an arc. Its sense is positive where the output moves with the input, negative where it moves against it, and non-unate where both happen. A CVSL arc makes one output edge only, A rising raises Z and A_B rising lowers it, so its timing group holds one delay and one transition table. A description whose input never moves an output, whose legal key allows no vector, or whose node is both set and reset is an error.
+States that read other nodes
+----------------------------
 
-A cell with a state gets a Liberty ``statetable`` with one row for each legal vector, and its outputs get ``state_function`` and ``internal_node``. A bias pin is written as an ``inout`` pin with its capacitance and no arc.
+A set or reset expression names inputs and nodes. A node's name stands for the level that the node holds before the inputs move. yo_cscd is written so:
+
+.. code-block:: toml
+
+   [state]
+   READY = { set = "!REQ", reset = "REQ & CLR" }
+   IDONE = { set = "REQ & !CLR & READY", reset = "!REQ | CLR" }
+
+READY is set while REQ is low and cleared by CLR while REQ is high, so a rising REQ with CLR low sets IDONE, and a CLR that falls while REQ stays high leaves it low.
+
+After each input vector the nodes settle in rounds. Each round sets, resets or holds every node from the inputs and the levels of the round before, and the rounds repeat until no node changes. A node that is not known yet, as at power-up, counts as unknown wherever its two levels would give different results. These make a description an error:
+
+- an expression that names something other than an input or a node, such as an output, a bias pin or a node spelled in another case
+- rounds that come back to an earlier set of levels, so that the nodes never settle
+- a node that is both set and reset, at any vector and any levels of the nodes it reads
+
+We derive the arcs from this. Every legal input vector and every stored state that it holds, and that some run of single-pin moves reaches from a vector that sets every node, gives a starting point, and every single input edge from there that switches an output is an event. The events of one input and one output make an arc. Its sense is positive where the output moves with the input, negative where it moves against it, and non-unate where both happen. A CVSL arc makes one output edge only, A rising raises Z and A_B rising lowers it, so its timing group holds one delay and one transition table. A description whose input never moves an output, or whose legal key allows no vector, is an error.
+
+A cell with a state gets a Liberty ``statetable`` with one row for each legal vector, and its outputs get ``state_function`` and ``internal_node``. Where the next state of a vector hangs on stored levels, the row is written once for each level of the nodes it reads, and every row gives the settled state, so a reader that looks up the table once a vector gets what the rounds give. yo_cscd's table reads READY only where REQ is high and CLR low. A held bias pin is written as an ``inout`` pin with its capacitance and no arc, and an open one as an ``input`` pin with its capacitance and no arc.
 
 Runs
 ----
 
-* One transient for each input pin and corner drives a separate copy of the cell for every event of that pin and every grid point. Each copy has its own supply and bias sources, and it measures every output that the event switches, so Z and ZB of a CVSL gate come from one run.
+* One transient for each event of an input pin, input slew and corner drives a separate copy of the cell for every output load, and one more transient measures the pin's capacitance. Each copy has its own supply and held bias sources, and it measures every output that the event switches, so Z and ZB of a CVSL gate come from one run. An open bias pin has no source in any copy.
+* The copies in one run share its time steps, and copies that differ only in their load switch at the same moments. yo_cscd needs the split. One rising REQ costs a copy of it about 1,200 more time steps than idling, a single run of every copy of REQ ran past the 10-minute limit, and ngspice's analysis of the 25 copies of the rising edge took 463 s in one run and 269 s in five.
 * Each event starts at the DC operating point of a vector that sets every stored node, then walks the shortest run of single-pin moves to the event's starting vector. A copy with no moves idles 4 ns before the edge, and every move comes 15 ns before the next, so the edge starts from a settled state. The output is measured for 15 ns after the edge.
 * The grid is 5 input slews by 5 output loads. Slews run from 0.02 ns to 1.6 ns and loads from 1 fF to 100 fF. The largest load is the output's max_capacitance.
 * The input is a straight ramp. Its 30% to 70% time is the table's slew, so the ramp lasts the slew over 0.4. The moves that lead up to the edge take 0.05 ns.
@@ -68,8 +88,10 @@ Figures
      - The power of the supply and bias sources in the copy with the fastest edge and lightest load, averaged over the half nanosecond that ends 0.5 ns before the edge. One entry for each input vector that sets every stored node.
    * - Pin capacitance
      - The charge that the input source delivers during its own ramp, over VDD, with the grid's fastest slew and 4 fF on each output. The output has hardly begun to move when so fast a ramp ends, so the figure leaves out the Miller charge of the output's swing. The rising edge gives rise_capacitance and the falling edge fall_capacitance. The pin's capacitance is their mean, as in the kit's own libraries. A rising edge that draws no charge, or a falling edge that gives none back, stops the characteriser. ``tests/test_characterise.py`` compares both edges of yo_inv_x1 with an AC run, in which the small-signal capacitance with the output held at its level before the edge is averaged over the swing.
-   * - Bias pin capacitance
+   * - Held bias pin capacitance
      - The charge that a source on the pin delivers while it ramps between 0 V and VDD, over VDD, with the cell idle, so that a mirror output is off.
+   * - Open bias pin capacitance
+     - The imaginary part of the pin's admittance over 2π f at 1 MHz, from an AC current into the pin at the operating point that the idle cell gives it, with the inputs at the first legal vector. SENSE sits about 0.85 V above VSS at tt and conducts about 0.26 mS, a time constant near 55 ps, so a voltage ramp's charge over its swing would count conduction as well, about half again even for the grid's fastest ramp. The admittance is flat within 0.1% from 100 kHz to 10 MHz. A positive figure is required. ``tests/test_characterise.py`` compares it at tt with the charge that a 1 uA step into the open pin stores, over the step it makes.
 
 Verilog delays
 --------------

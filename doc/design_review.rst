@@ -30,7 +30,7 @@ is not built yet names the part that will carry it.
      - The cvsl_sense bench sets yo_cvsl_and2's mirror against the planned
        trip current (row cvsl_sense_peak, at least 2). The cscd_one_gate
        bench of yo_cscd (rows one_gate_peak and one_gate_busy) passes on the
-       sensor's schematic, and so does its cscd_chain bench. Single-bit
+       extracted sensor, and so does its cscd_chain bench. Single-bit
        ripple vectors at ss in the demonstrator bench yo_demo_add2 are not
        built yet and are listed in signoff/pending.
    * - R2
@@ -43,8 +43,7 @@ is not built yet names the part that will carry it.
        return to zero. The request stage fires on a rising REQ only and
        injects a stated charge.
      - The cscd_req_only bench of yo_cscd (row req_only), which passes on the
-       sensor's schematic. The row stays in signoff/pending until the layout
-       exists.
+       extracted sensor.
    * - R3
      - CVSL outputs hold through the spacer, so the carry C-element of the
        second register keeps its value and the second vector is never
@@ -67,8 +66,7 @@ is not built yet names the part that will carry it.
        transition.
      - The cscd_burst bench (rows burst_lag_typical and burst_lag_slow) and
        the cscd_idle bench (row idle_quiescent) of yo_cscd pass on the
-       sensor's schematic. The rows stay in signoff/pending until the layout
-       exists.
+       extracted sensor.
    * - R5
      - A trip band of 5 to 20 uA allows a trip above one gate's peak current.
        The comparator integrates charge, so a step bench with a 10 ns window
@@ -79,8 +77,7 @@ is not built yet names the part that will carry it.
        trip is the DC transfer point of a slow sweep, and the step bench uses
        a window of at least 100 ns.
      - The cscd_trip bench of yo_cscd, which compares the two trips within
-       5% (row trip_agreement) and passes on the sensor's schematic. The row
-       stays in signoff/pending until the layout exists.
+       5% (row trip_agreement) and passes on the extracted sensor.
    * - R6
      - In every held state of the sensor DONE already equals REQ, so a strike
        flips nothing and a fixed bisection returns its upper bound. The kit
@@ -143,8 +140,9 @@ is not built yet names the part that will carry it.
        supply and set a valid token before they measure. cvsl_spacer holds
        both pairs in the spacer for 1 us after each valid word (row
        cvsl_spacer_hold). Sign-off's logic check walks valid, spacer and
-       valid vectors. The benches of yo_cscd and the demonstrator bench
-       yo_demo_add2 are not built yet and are listed in signoff/pending.
+       valid vectors. The benches of yo_cscd ramp the supply and set the
+       reset token too. The demonstrator bench yo_demo_add2 is not built yet
+       and is listed in signoff/pending.
    * - R11
      - Sign-off would not judge yo_fill, yet the template acceptance needs the
        abutment array of inverter, tap and fill clean in the kit's DRC.
@@ -160,10 +158,11 @@ is not built yet names the part that will carry it.
      - minor
      - yo_cscd carries its own ties, and the tap distance is derived from
        LU.a and LU.b.
-     - This finding is partly covered. yo_tap ends a row on its own because its ties sit
-       0.62 um (NW.e1) inside its sides, and template/template.toml sets the
-       tap distance to 36 um. The sensor's own ties are not built yet and are
-       listed in signoff/pending.
+     - yo_tap ends a row on its own because its ties sit 0.62 um (NW.e1)
+       inside its sides, and template/template.toml sets the tap distance to
+       36 um. yo_cscd has a substrate tie along each VSS rail and a well tie
+       along its VDD rail. The flow removes the taps under the placed sensor,
+       and sign-off's routed check passes on the block that holds it.
    * - R13
      - The ORFS platform's track file swaps the Metal1 and Metal2 pitches, the
        tracks next to the rails cannot hold a pin, and a contacted poly pitch
@@ -179,10 +178,10 @@ is not built yet names the part that will carry it.
 Open
 ====
 
-Each finding whose test or run is not built yet, R1 to R7, R9, R10 and the
-sensor's own ties of R12, has a row of its own in signoff/pending, named
-``plan:review:`` followed by the finding. The cases of the second review
-stand there as ``plan:review:S1`` and ``plan:review:S2``.
+Each finding whose test or run is not built yet, R1, R3, R6, R7, R9 and R10,
+has a row of its own in signoff/pending, named ``plan:review:`` followed by
+the finding. Of the cases of the second review, S2 stands there as
+``plan:review:S2``, and S1 is met.
 
 Second review of the plan
 =========================
@@ -209,8 +208,7 @@ must follow and keep the case open in signoff/pending.
        A bench of yo_cscd sweeps the second operand's arrival across the BUSY
        fall.
      - The cscd_skew bench of yo_cscd (row skew_early_done), which passes on
-       the sensor's schematic. The row stays in signoff/pending until the
-       layout exists.
+       the extracted sensor.
    * - S2
      - A strike with REQ and DONE low can raise a false DONE pulse that opens
        the DONE gates while R2 is empty, and the upset study counts a false
@@ -289,17 +287,17 @@ on the first-size yo_cvsl_and2.
      - The restorer's part of a rising edge is not sensed, so DONE can rise
        before the last output reaches 90% of its swing.
      - DONE rises only after BUSY has stayed low for a designed hold-off,
-       made by a chain of five NOR and inverter stages (doc/sensor.rst).
+       made by a chain of three NOR and inverter stages (doc/sensor.rst).
      - The cscd_chain bench (rows done_after_outputs and
        done_after_current) and the cscd_skew bench (row skew_early_done) of
-       yo_cscd, which pass on the sensor's schematic.
+       yo_cscd, which pass on the extracted sensor.
    * - V2
      - A REQ held high through a reset sets DONE when CLR falls, with no
        request pulse and no sensing.
      - An armed state, set by the end of the request pulse and cleared by CLR
        or a low REQ, and a stated least CLR width.
      - The cscd_idle bench of yo_cscd (row idle_false_done), which passes on
-       the sensor's schematic, and the CLR pulse of the cscd_req_only bench,
+       the extracted sensor, and the CLR pulse of the cscd_req_only bench,
        after which DONE stays low while REQ stays high.
    * - V3
      - The upset study never strikes inside the request pulse with BUSY low,
@@ -314,5 +312,5 @@ on the first-size yo_cvsl_and2.
        shared node left charged.
      - The logic check of yo_cvsl_xor2, not drawn yet.
 
-Open cases stand in signoff/pending as ``plan:review:V1`` to
+Open cases stand in signoff/pending as ``plan:review:V3`` and
 ``plan:review:V4``.

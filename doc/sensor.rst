@@ -5,8 +5,8 @@ Current sensor
 yo_cscd raises DONE when the CVSL logic on its SENSE net has stopped drawing current. It follows the
 current-sensing completion detector of the thesis (*A Novel Current-Sensing Completion-Detection Circuit
 Adapted to the Micropipeline Methodology*, chapter 3.1 and figures 3.1 and 3.3), built from sg13_hv_nmos and
-sg13_hv_pmos alone, with no resistor, ideal source or bias pin. So far the cell has its Hdl21 schematic and the
-benches below. Its layout, Liberty and Verilog model come later, and signoff/pending lists them.
+sg13_hv_pmos alone, with no resistor, ideal source or bias pin. The cell is double height, 46.08 by 15.12 um, and
+every bench below runs on the netlist that ``signoff extract`` writes from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -33,13 +33,13 @@ benches below. Its layout, Liberty and Verilog model come later, and signoff/pen
      -
 
 BUSY is an internal net, high while the sensed current is above the trip or the request pulse is on. The
-benches probe it as ``v(xsensor.busy)``.
+layout labels it, and the benches probe it as ``v(xsensor.busy)``.
 
 Circuit
 =======
 
 Every device has the template's length of 0.45 um. The schematic is ``yo_cscd`` in yokedrail/schematics/cells.py
-and has 135 devices.
+and has 107 devices.
 
 .. list-table::
    :header-rows: 1
@@ -69,13 +69,13 @@ and has 135 devices.
      - PMOS 2.0 with NMOS 0.3, then 1.0 / 0.5
      - The first buffer switches high on the amplified node, so BUSY falls as soon as the upper follower lets go.
    * - Request pulse
-     - ten inverters of two 0.3 PMOS and two 0.3 NMOS in series, NOR
+     - six inverters of two 0.3 PMOS and two 0.3 NMOS in series, NOR
      - A pulse on each rising REQ, as long as the delay chain.
    * - BUSY
      - NOR and inverter of 2.0 / 1.0
      - BUSY is the comparator output or the request pulse.
    * - Hold-off
-     - five stages of NOR and inverter, 1.0 / 0.5
+     - three stages of NOR and inverter, 1.0 / 0.5
      - A high BUSY clears every stage at once, and a low BUSY ripples through them.
    * - Arm and DONE latches
      - NOR latches, 1.0 / 0.5
@@ -86,6 +86,52 @@ The trip current is the difference between the reference and the pre-bias, both 
 input, comparator and buffer sizes in schematic what-ifs of a 16-gate burst at both corners, which are not
 committed. A wide input diode keeps SENSE from rising towards VDD in a burst, which shortens its tail, and the
 high slicer threshold lets BUSY fall earlier.
+
+The chain and hold-off lengths were set on the first extracted layout. With ten delay stages and five hold-off
+stages, as in the schematic what-ifs, extraction made the 0.3 um delay chain about 2.3 times slower, the request
+pulse outlasted a 16-gate burst, and the burst lag came to 4.3 ns at tt. Six delay stages and three hold-off stages
+bring it within its row. These were ``signoff sim`` runs of the seven sensor benches while designing, and are not
+committed.
+
+Layout
+======
+
+cells/yo_cscd/yo_cscd.py writes the stick file cells/yo_cscd/yo_cscd.stick, and tests/test_cscd_layout.py checks
+that the committed file is its output. The cell is double height with rails VSS, VDD and VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Row
+     - Devices, left to right
+   * - Bottom
+     - Bias stack, bias diode and pre-bias, input mirror, reference, clamp, comparator inverter, slicer, buffer
+       and the BUSY gates, then an empty stretch where two nets cross to the top row.
+   * - Top
+     - Request inverter, delay chain, request pulse, enable, arm latch, hold-off, the empty stretch, set gate and
+       DONE latch.
+
+- The generator places groups of devices that share poly columns from left to right. It turns a group so that its
+  supply contact is shared with the next group where it can.
+- Metal1 runs horizontally on the tracks between the NMOS and PMOS devices of each row, tracks 4 to 12 in the
+  bottom row and 23 to 32 in the top row. Metal2 straps run vertically from each drain or source contact to its
+  net's track, and gate contacts sit on the net's track. pulse and idle_b cross between the rows on Metal2 in the
+  empty stretch.
+- A search picks each net's track, most constrained net first, in a fixed order and within a fixed count of steps.
+  It keeps M1.b to the next track beside each via pad, which stands 0.175 um from a wire on the next track, and
+  M2.b between straps of different nets.
+- The input diode and mirror are four 0.8 um fingers each, in the order diode, mirror, mirror, diode twice, so that
+  they share every source contact and match.
+- The clamp NMOS drains to VDD and the clamp PMOS to VSS. Their contacts reach the rail on Metal2 straps, since a
+  Metal1 bar across the other band would cut every track. Every strap to a rail ends 0.55 um off it, because the
+  power grid lands its own Via1 and Metal2 on the middle of each rail.
+- A substrate tie runs along each VSS rail and a well tie along the VDD rail (design review R12). The block flow
+  removes the taps under the placed sensor.
+- SENSE has its pin in the bottom row, and REQ, CLR and DONE in the top row, each on a Metal2 track crossing. BUSY
+  has a label.
+- The LEF puts every Via1 and all inner Metal1 and Metal2 under OBS. The two VSS rails meet only in the block's
+  power grid, so the cell's entry in signoff/yokedrail.toml states ``joined = ["VSS"]``.
 
 Operation
 =========
@@ -112,9 +158,9 @@ Figures
 =======
 
 Every figure below comes from one ``signoff run signoff/yokedrail.toml`` of 2026-12-20 (``make signoff``), on
-the schematic of yo_cscd and the extracted yo_cvsl_and2. Figures without a row are those that the benches print
-beside their row figures. The sign-off run holds each row to the schematic (ROW/schematic), and each row stays
-open in signoff/pending until the layout exists.
+the extracted yo_cscd and yo_cvsl_and2, whose lines ended SIGNOFF FAIL only because signoff/pending still held the
+rows of the sensor's views that this run passed. Figures without a row are those that the benches print beside their
+row figures. Every row of the sensor is met.
 
 .. list-table::
    :header-rows: 1
@@ -125,23 +171,23 @@ open in signoff/pending until the layout exists.
      - ss_3p00V_125C
      - Row
    * - DC trip current, mean of a 1.5 us ramp up and down (cscd_trip)
-     - 10.65 uA
-     - 6.51 uA
+     - 11.55 uA
+     - 6.46 uA
      -
    * - Smallest step that raises BUSY within 100 ns, in steps of 1% (cscd_trip)
-     - 10.65 uA
-     - 6.51 uA
+     - 11.55 uA
+     - 6.47 uA
      -
    * - step_vs_dc_pct (cscd_trip)
-     - 0.00004
+     - 0.000006
      - 0.0096
      - trip_agreement, at most 5
    * - One gate's sensed peak (cscd_one_gate)
-     - 35.5 uA
-     - 19.2 uA
+     - 35.2 uA
+     - 19.1 uA
      -
    * - peak_over_trip (cscd_one_gate)
-     - 3.31
+     - 3.03
      - 2.91
      - one_gate_peak, at least 2
    * - busy_pulses (cscd_one_gate)
@@ -149,36 +195,36 @@ open in signoff/pending until the layout exists.
      - 1
      - one_gate_busy, at least 1
    * - Longest delay from a gate's input edge to BUSY (cscd_one_gate)
-     - 1.30 ns
-     - 2.07 ns
+     - 1.52 ns
+     - 2.41 ns
      -
    * - missed_done over 4 requests (cscd_req_only)
      - 0
      - 0
      - req_only, at most 0
    * - Request pulse width (cscd_req_only)
-     - 1.66 ns
-     - 2.73 ns
+     - 1.88 ns
+     - 3.16 ns
      -
    * - Hold-off, BUSY fall to DONE rise (cscd_req_only)
-     - 1.28 ns
-     - 1.99 ns
+     - 1.18 ns
+     - 1.86 ns
      -
    * - REQ rise to DONE rise with no logic activity (cscd_req_only)
-     - 3.49 ns
-     - 5.54 ns
+     - 3.76 ns
+     - 6.08 ns
      -
    * - CLR rise to DONE fall (cscd_req_only)
-     - 0.20 ns
-     - 0.29 ns
+     - 0.28 ns
+     - 0.43 ns
      -
    * - false_done over 1 us of idle logic (cscd_idle)
      - 0
      - 0
      - idle_false_done, at most 0
    * - quiescent_over_trip, 1 us after the last transition (cscd_idle)
-     - 1.8e-7
-     - 9.5e-5
+     - 2.0e-7
+     - 9.6e-5
      - idle_quiescent, at most 0.25
    * - Sensor supply current, idle (cscd_idle)
      - 147 uA
@@ -187,8 +233,10 @@ open in signoff/pending until the layout exists.
 
 The step and the DC trip agree to within the step size. At both corners the step of 100% of the ramp trip raised
 BUSY within its 100 ns window and the step of 99% did not, so the figure resolves the trip to 1%. The two ramp
-crossings lie 2.7% (tt) and 5.8% (ss) apart, so a single ramp of this speed would read a few percent off. The request pulse ends 1.97 ns (tt) and 3.19 ns (ss) after REQ rises,
-0.67 ns and 1.12 ns after BUSY has risen from the slowest gate edge.
+crossings lie 2.5% (tt) and 6.1% (ss) apart, so a single ramp of this speed would read a few percent off. The
+request pulse ends 2.32 ns (tt) and 3.83 ns (ss) after REQ rises, 0.80 ns and 1.42 ns after BUSY has risen from the
+slowest gate edge. The trip is 8% higher than on the schematic (10.65 uA at tt), since the extracted comparison node
+and SENSE carry wiring and junction capacitance.
 
 Every pipeline stage pays the sensor's supply current. It is lower than the first prototype's 182 uA (tt) and
 102 uA (ss). The bias branch, the pre-bias, the reference and the comparator's inverter, which sits at its
@@ -229,44 +277,44 @@ last output crosses 90% of its settled swing.
      - ss_3p00V_125C
      - Row
    * - margin_output_ns, DONE rise after the last output of the chain (cscd_chain)
-     - 2.13
-     - 3.33
+     - 2.12
+     - 3.45
      - done_after_outputs, at least 0
    * - margin_current_ns, DONE rise after the current's last fall below the trip (cscd_chain)
-     - 2.24
-     - 3.53
+     - 2.25
+     - 3.64
      - done_after_current, at least 0
    * - lag_ns, DONE rise after the last of 32 outputs (cscd_burst)
-     - 2.58
-     - 4.07
+     - 2.59
+     - 4.22
      - burst_lag_typical, at most 3 at tt, and burst_lag_slow, at most 6 at ss
    * - early_done over 13 leads (cscd_skew)
      - 0
      - 0
      - skew_early_done, at most 0
    * - Least margin of DONE over the last output (cscd_skew)
-     - 2.15 ns
-     - 3.40 ns
+     - 2.38 ns
+     - 3.91 ns
      -
    * - Leads at which x's BUSY fell before REQ rose, and at which BUSY was still high as REQ rose (cscd_skew)
      - 8 and 2
-     - 6 and 3
+     - 5 and 3
      -
 
-The hold-off and the request pulse are those of the first benches (1.28 and 1.66 ns at tt, 1.99 and 2.73 ns at
+The hold-off and the request pulse are those of the first benches (1.18 and 1.88 ns at tt, 1.86 and 3.16 ns at
 ss). The chain shows what the hold-off covers. With the trip at about a third of one gate's peak, the sensed
-current falls below the trip late in the edge, only 0.11 ns (tt) and 0.19 ns (ss) before the last output reaches
+current falls below the trip late in the edge, only 0.13 ns (tt) and 0.19 ns (ss) before the last output reaches
 90%. The schematic what-ifs of design review V1 timed the unsensed tail from the fall below half the peak, which
-comes earlier. DONE rises 2.24 ns (tt) and 3.53 ns (ss) after the fall below the trip, the comparator's recovery
-plus the hold-off, which leaves 2.13 ns and 3.33 ns after the last output. The burst lag keeps 0.42 ns of its
+comes earlier. DONE rises 2.25 ns (tt) and 3.64 ns (ss) after the fall below the trip, the comparator's recovery
+plus the hold-off, which leaves 2.12 ns and 3.45 ns after the last output. The burst lag keeps 0.41 ns of its
 3 ns at tt, so the hold-off cannot grow by much without a faster comparator.
 
 Mismatch
 ========
 
 The stretch row one_gate_mismatch runs cscd_one_gate in 30 mismatch samples at tt. In the sign-off run above,
-29 samples gave one BUSY pulse and sample 24 gave none: its DC trip was 18.8 uA against a spread of 5.6 to
-18.8 uA, because the trip is the small difference of the reference and the pre-bias. The row stands in
+28 samples gave one BUSY pulse, and samples 8 and 12 gave none: their DC trips were 16.3 and 15.5 uA against a
+spread of 7.2 to 16.3 uA, because the trip is the small difference of the reference and the pre-bias. The row stands in
 signoff/pending as plan:stretch:one_gate_mismatch. Two ways to narrow the spread are not tried yet: longer
 devices, as series stacks, in the pre-bias and reference mirrors, and a smaller pre-bias at the cost of a slower
 SENSE node.
@@ -287,20 +335,20 @@ benches. The figure grows when other jobs share the cores.
      - ss_3p00V_125C
      - Budget
    * - cscd_trip, cscd_one_gate, cscd_req_only and cscd_idle (core-minutes)
-     - 3.56
-     - 3.41
+     - 3.79
+     - 3.40
      - 4 a corner
    * - cscd_chain, cscd_burst and cscd_skew (core-minutes)
-     - 4.84
-     - 4.20
+     - 4.74
+     - 4.31
      -
    * - 30 mismatch samples of cscd_one_gate for the stretch row (core-minutes)
-     - 22.81
+     - 25.38
      -
      -
 
-The four first benches fit their budget. With the timing benches the sensor takes 8.40 core-minutes at tt and
-7.61 at ss, and with the mismatch samples 31.2 at tt. signoff/pending lists both excesses
+The four first benches fit their budget. With the timing benches the sensor takes 8.53 core-minutes at tt and
+7.71 at ss, and with the mismatch samples 33.9 at tt. signoff/pending lists both excesses
 (plan:budget:sensor_benches and plan:budget:one_gate_mismatch). cscd_skew's 13 handshakes are most of the
 timing benches' share.
 
@@ -319,8 +367,38 @@ tests/test_cscd.py compares each figure once with a second simulation or a secon
   run that the script reads.
 - The committed skew deck against its generator's output.
 
-Not yet built
-=============
+Liberty and Verilog
+===================
 
-The layout of height 2 with its own ties, the Liberty and Verilog views, the datasheet, the routed block and the
-SENSE and DONE swap fault come in a later issue.
+The Liberty arcs and the Verilog model describe the sensor of a block with no logic activity. The characteriser
+and signoff's logic and arcs checks leave SENSE open, so the pre-bias holds it at its idle level, no current is
+sensed, and DONE rises after the request pulse and the hold-off alone. In a handshake DONE also waits until the
+sensed current has stayed below the trip for the hold-off, so the REQ to DONE rise in Liberty is the least that a
+stage sees. The benches above bound the rest, and a stage's timing through DONE comes from them, not from static
+timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Arc
+     - DONE
+     - When
+   * - REQ to DONE
+     - rises
+     - REQ rises while CLR is low
+   * - REQ to DONE
+     - falls
+     - REQ falls
+   * - CLR to DONE
+     - falls
+     - CLR rises while DONE is high
+
+The cell description holds two nodes (Characterisation, States that read other nodes). READY is set while REQ is
+low and cleared by CLR while REQ is high, and DONE sets only while REQ is high, CLR is low and READY is set. A CLR
+that ends while REQ stays high therefore leaves DONE low, as the arm latch does (review case V2). The Verilog model
+keeps the same two levels in two user-defined primitives and does not read SENSE.
+
+SENSE's capacitance in Liberty is its small-signal capacitance at that idle level (Characterisation, Figures). The
+sensor's supply current appears in Liberty as leakage, and each arc's internal energy is what the supply gives
+beyond it.

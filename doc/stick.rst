@@ -41,17 +41,19 @@ Lengths are in um and must lie on the kit's 5 nm grid. An x may be written ``sK`
    * - ``column NAME gate NET at X [contact Y ...]``
      - A vertical poly column of the template's device length. It spans every row that names it, with the Gat.c end cap, and reaches each gate contact at Y.
    * - ``row NAME nmos|pmos bottom Y width W nets NET COLUMN NET ...``
-     - One piece of diffusion, which must lie inside the template band of its kind. A net used anywhere else in the cell gets a stack of contacts and a Metal1 bar. A net used only here, the node between two series devices, gets none.
+     - One piece of diffusion, which must lie inside the template band of its kind. A net used anywhere else in the cell gets a stack of contacts and a Metal1 bar. A net used only here, the node between two series devices, gets none. A VSS piece of an NMOS row and a VDD piece of a PMOS row have their bar run on to the rail. A VDD piece of an NMOS row or a VSS piece of a PMOS row gets only its bar, since a bar across the other band would cut every wire between the rows, and the cell joins it to its rail with a strap.
    * - ``wire NET X,Y X,Y ... [width W]``
      - A Metal1 path of horizontal and vertical segments, 0.20 um wide unless stated. It has two points or more, and it lies inside the cell, its width included.
    * - ``wire2 NET X,Y X,Y ... [width W]`` and ``via1 NET X,Y``
      - Metal2 and Via1, only where a cell needs a strap. The router owns Metal2 elsewhere. The kit's rule table has no Metal2 endcap rule for Via1, so a via must sit on a wire2 of its net that encloses it by Mn.c, and each piece of Metal2 must carry a via of its net. A wire 0.30 um wide that ends at the via meets the kit's M2.c1, and ``tests/test_stick.py`` runs the kit's decks on such a strap.
    * - ``pin NET input|output|inout X,Y``
-     - A signal pin. The point must be a Metal2 track crossing on Metal1 tracks 2 to 16, and must lie on the net's Metal1. All Metal1 of the net becomes the pin in LEF and GDS.
+     - A signal pin. The point must be a Metal2 track crossing on Metal1 tracks 2 to 16, or 20 to 34 in the upper row of a double-height cell, and must lie on the net's Metal1. All Metal1 of the net becomes the pin in LEF and GDS.
+   * - ``label NET X,Y``
+     - A text on Metal1 that names an inner net in GDS, so that the extracted netlist keeps the name for probes. The point must lie on the net's Metal1. The net stays under OBS in LEF.
    * - ``tie VDD`` or ``tie VSS``
      - An NWell tie under VDD or a substrate tie under VSS, for tap cells. The tie keeps the largest of NW.e1, TGO.a and half Act.b from each side and has its contacts on site edges.
 
-The compiler draws the rails, the NWell and pSD bands, ThickGateOx over the whole cell and the prBoundary. Every other Metal1 shape goes under OBS in LEF. VDD and VSS are pins with SHAPE ABUTMENT.
+The compiler draws the rails, the NWell and pSD bands, ThickGateOx over the whole cell and the prBoundary. Every other Metal1 and Metal2 shape, and every Via1, goes under OBS in LEF, so that the router keeps its own vias clear of ours. VDD and VSS are pins with SHAPE ABUTMENT, and each rail gets a label, since the two VSS rails of a double-height cell meet only in the row above.
 
 Errors
 ------
@@ -68,6 +70,7 @@ The compiler builds every cell in memory first. Any error stops it with the file
 * a wire outside the cell, and Metal1 or Metal2 of two nets that touch,
 * a wire, via, pin or column on a net that no device uses: no row names it and no column of a row carries it,
 * a pin off the Metal2 track crossings on the template's pin tracks, off its net's Metal1, or on a net with no Metal1,
+* a label off its net's Metal1, on a rail or a pin, or given twice,
 * a Via1 without a wire2 of its net enclosing it by Mn.c, and Metal2 that carries no Via1 of its net,
 * a tie in a cell too narrow for a contact on a site edge, or whose diffusion would come closer than Act.b to the tie of a neighbouring row on the shared rail,
 * a rule name that the rule table lacks, a missing rule table, and a kit that is not installed under ``$PDK_ROOT``,

@@ -64,12 +64,14 @@ Taps
 
 yo_tap is four sites wide. Its ties stop NW.e1 (0.62 um) short of its sides, so a tap can end a row with no other cell beside it. Tie contacts sit on site edges. Two taps in rows that share a rail then meet contact on contact, or stay whole sites apart, and the tie length keeps Act.b between ties of the two rows. The compiler checks both.
 
-LU.a and LU.b allow 20 um from any device to a tie of its well. We place taps every 36 um in each row, so no device lies more than 18 um from a tie in its own row. The sensor carries its own ties and needs no gap in the checkerboard.
+LU.a and LU.b allow 20 um from any device to a tie of its well. We place taps every 36 um in each row, so no device lies more than 18 um from a tie in its own row. The sensor carries its own ties and needs no gap in the checkerboard. The block flow removes the taps that the sensor covers once it is placed.
 
 Evidence
 --------
 
 * ``tests/test_template.py`` reads the kit's technology LEF, ``template/yo_site.lef`` and our cell LEFs in OpenROAD, floorplans on yo_site, sources ``template/tracks.tcl`` and checks the row height, the site width and the Metal1 and Metal2 pitch and offset.
-* The same test places a dummy cell of double height with single-height cells. The placer accepts it, but it may land on an odd row, where its rails meet the wrong rails of the row. That miss is listed in signoff/pending. Once the sensor is drawn, the block flow must place it on an even row before detailed placement.
+* The same test places a dummy cell of double height with single-height cells and reads the rails that the power grid draws. OpenROAD's detailed placer moves a double-height cell to the nearest row of either parity, so from a start nearer an odd row its VSS-VDD-VSS rails meet VDD-VSS-VDD, and check_placement passes all the same. The test keeps these planted cases, from both sides of an odd row and with the cell fixed on one, and its rail check must catch each.
+* We cannot leave the choice to the detailed placer. After global placement, the block flow's ``place_double_height`` (``flow/double_height.tcl``) moves each double-height instance to the nearest site of an R0 row that has an MX row above it, and fixes it there. Cells carry VSS at their bottom edge, so R0 rows have VSS at the bottom. The test checks this in every cell LEF and in the rails of the power grid.
+* The test runs ``place_double_height`` on the sensor's own LEF from an odd row and from starts just past each boundary: just nearer an odd row than an even one, from below and from above, either side of the middle between two R0 rows and between two sites, and either side of the last site that keeps the sensor inside the core. A cell three rows high, rows with no R0 and MX pair, and a pair one site narrower than the sensor stop the flow with an error.
 * The abutment array ``yo_abut_array`` holds two rows of yo_inv_x1, yo_tap and yo_fill flipped onto a shared VDD rail. Sign-off lists it as a cell of its own, so the kit's DRC judges it.
 * ``tests/test_cvsl_rows.py`` compiles yo_cvsl_and2, with the mirror pair across the top, the cross-coupled pair below it and straight vertical NMOS gates near ground, checks its three device rows and runs the kit's DRC decks on it between two taps. Sign-off also lists the cell, and its drawn checks pass.

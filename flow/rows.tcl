@@ -1,5 +1,6 @@
 set folder build/block
 source $folder/template.tcl
+source flow/double_height.tcl
 
 proc figure {name value} {
     puts "block $name $value"
@@ -63,6 +64,8 @@ pdngen
 # PLACEMENT
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density $place_density
+place_double_height
+remove_taps_under_double_height $template_tap_cell
 detailed_placement
 check_placement -verbose
 

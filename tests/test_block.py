@@ -24,15 +24,13 @@ VIA1, METAL2, METAL2_TEXT = kit.layers("Via1.drawing", "Metal2.drawing", "Metal2
 
 def test_row_cells_leave_out_blocks_taps_and_fills():
     cells = block.row_cells(CONFIG)
-    assert "yo_inv_x1" in cells
+    assert {"yo_inv_x1", "yo_cscd"} <= cells
     assert not cells & {"yo_abut_array", "yo_tap", "yo_fill"}
 
 
-def test_row_cells_leave_out_a_cell_with_no_layout(tmp_path):
+def test_row_cells_hold_a_cell_whose_layout_is_not_given(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[library]\ncells = ["yo_inv_x1", "yo_new"]\n\n[[cell]]\nname = "yo_new"\nlayout = ""\n')
-    assert block.row_cells(config) == {"yo_inv_x1"}
-    config.write_text('[library]\ncells = ["yo_inv_x1", "yo_new"]\n\n[[cell]]\nname = "yo_new"\nlayout = "build/gds/yo_new.gds"\n')
     assert block.row_cells(config) == {"yo_inv_x1", "yo_new"}
 
 
@@ -40,10 +38,11 @@ def test_netlist_uses_every_row_cell():
     assert block.unused_cells(NETLIST, CONFIG) == []
 
 
-def test_netlist_without_a_cell_is_reported(tmp_path):
+@pytest.mark.parametrize("cell", ["yo_inv_x1", "yo_cscd"])
+def test_netlist_without_a_cell_is_reported(tmp_path, cell):
     netlist = tmp_path / "rows.v"
-    netlist.write_text(re.sub(r"^\s*yo_inv_x1\s.*\n", "", NETLIST.read_text(), flags=re.MULTILINE))
-    assert block.unused_cells(netlist, CONFIG) == ["yo_inv_x1"]
+    netlist.write_text(re.sub(rf"^\s*{cell}\s.*\n", "", NETLIST.read_text(), flags=re.MULTILINE))
+    assert block.unused_cells(netlist, CONFIG) == [cell]
 
 
 def test_missing_netlist_fails(tmp_path):

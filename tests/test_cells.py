@@ -57,6 +57,11 @@ def test_ports_get_direction_and_use():
     assert ports["IDD"] == ("inout", "current") and ports["VDD"] == ("inout", "power") and ports["VSS"] == ("inout", "ground")
 
 
+def test_open_bias_pin_is_a_current_input():
+    ports = descriptions.ports(described()["yo_cscd"])
+    assert ports["SENSE"] == ("input", "current") and ports["DONE"] == ("output", "signal")
+
+
 def test_pairs_make_the_legal_expression():
     assert descriptions.legal(described()["yo_cvsl_and2"]) == "!(A & A_B) & !(B & B_B)"
     assert descriptions.legal({"pairs": [["A", "A_B"]], "legal": "!C"}) == "!(A & A_B) & (!C)"
@@ -74,6 +79,9 @@ def test_pairs_make_the_legal_expression():
     ("pair_not_ports", "is not two of its ports"),
     ("no_kit", "[datasheet] has no kit cell"),
     ("missing_notes", "notes cells/missing_notes/absent.rst are missing"),
+    ("figures_not_names", "the datasheet's figures are not a table of benches, each with a list of figure names"),
+    ("figures_empty", "the datasheet's figures are not a table of benches, each with a list of figure names"),
+    ("figures_without_bench", "the datasheet's figures are read in the run of its bench rows, but it has none"),
     ("garbled", "not TOML"),
     ("drawn_word", "drawn is not true or false"),
     ("characterised_undrawn", "a cell with no layout cannot be characterised"),
@@ -83,6 +91,13 @@ def test_bad_description_names_its_file(case, says):
     with pytest.raises(descriptions.DescriptionError, match=re.escape(f"{path}: ")) as raised:
         descriptions.read(path)
     assert says in str(raised.value)
+
+
+def test_datasheet_figures_follow_the_bench_rows_on_the_command_line():
+    sheet = {"kit": "sg13g2_inv_1", "bench": ["probe_swing"], "figures": {"probe_level": ["low_v"], "probe_sense": ["peak_ua", "width_ns"]}}
+    assert descriptions.datasheet_arguments("yo_probe", {"datasheet": sheet}) == [
+        "yo_probe", "sg13g2_inv_1", "doc/cells/yo_probe.rst", "--bench", descriptions.VALUES, "probe_swing",
+        "--figure", "probe_level", "low_v", "--figure", "probe_sense", "peak_ua", "width_ns"]
 
 
 def test_missing_description_is_refused():

@@ -14,9 +14,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from yokedrail.characterise import (  # noqa: E402
-    LOADS_PF, SLEWS_NS, THRESHOLDS, Cell, CharacteriseError, arcs, cell_text, characterise, evaluate, event_deck, event_figures,
-    events, leakage_states, load_cell, load_corners, main, next_state, parse_measures, path_to, ramp_ns, run_deck, shown,
-    slowest, statetable_text, wanted_measures)
+    CAPACITANCE_LOAD_PF, IDLE_NS, LOADS_PF, MAX_STEP_PS, OPTIONS, SETTLE_NS, SLEWS_NS, STEP_PS, THRESHOLDS, Cell,
+    CharacteriseError, arcs, bias_capacitance, bias_deck, cell_text, characterise, deck_parts, edge_time, evaluate, event_deck,
+    event_figures, events, flipped, instance_lines, leakage_states, library_text, load_cell, load_corners, main, next_state,
+    one_round, parse_measures, path_to, ramp_ns, reached, run_deck, shown, slowest, source_lines, sources, statetable_text,
+    vectors, wanted_measures)
+from yokedrail.views import unquoted  # noqa: E402
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "yokedrail.limits.toml"
@@ -197,6 +200,218 @@ def test_state_that_no_run_of_inputs_reaches_is_an_error():
         path_to(stuck, (0,), (0,))
 
 
+# STATE THAT READS OTHER NODES
+
+# N remembers A while B is high, and Q follows B once N is set, so a rising A with B high needs two rounds.
+CHAIN = Cell("yo_chain", 1.0, ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], {"Y": "Q"},
+             {"N": ("A", "!A & !B"), "Q": ("N & B", "!B")})
+# Each node copies the one before it, so a move of A settles after three rounds.
+RIPPLE = Cell("yo_ripple", 1.0, ["A", "Y", "VDD", "VSS"], ["A"], {"Y": "N3"},
+              {"N1": ("A", "!A"), "N2": ("N1", "!N1"), "N3": ("N2", "!N2")})
+
+
+@pytest.fixture(scope="module")
+def sensor(tmp_path_factory):
+    """The committed description of yo_cscd, with an area that the tests do not read."""
+    lef = tmp_path_factory.mktemp("lef") / "yo_cscd.lef"
+    lef.write_text("MACRO yo_cscd\n  SIZE 60 BY 15.12 ;\nEND yo_cscd\n")
+    return load_cell(ROOT / "cells/yo_cscd/yo_cscd.toml", lef)
+
+
+def statetable_rows(cell):
+    rows = []
+    for line in statetable_text(cell)[2:-1]:
+        rows.append([part.split() for part in line.strip().rstrip(', \\";').split(":")])
+    return rows
+
+
+def looked_up(cell, vector, state):
+    """The state after one look-up in the statetable, as a Liberty reader that takes the first row that fits and does
+    not look again. A node whose level is None fits only a - column, and a row with N keeps the node's level."""
+    for levels, held, after in statetable_rows(cell):
+        fits = [word == "-" or level == "LH".index(word) for word, level in zip(levels + held, vector + state)]
+        if all(fits):
+            return tuple(level if word == "N" else "LH".index(word) for word, level in zip(after, state))
+    return (None,) * len(cell.nodes)
+
+
+def test_chain_settles_in_two_rounds():
+    assert one_round(CHAIN, (1, 1), (0, 0)) == (1, 0)
+    assert next_state(CHAIN, (1, 1), (0, 0)) == (1, 1)
+
+
+def test_ripple_settles_in_three_rounds():
+    assert one_round(RIPPLE, (1,), (0, 0, 0)) == (1, 0, 0)
+    assert next_state(RIPPLE, (1,), (0, 0, 0)) == (1, 1, 1)
+    assert [(found.related, found.sense, sorted(found.events)) for found in arcs(RIPPLE)] == [("A", "positive_unate", ["f", "r"])]
+
+
+def test_chain_raises_y_from_a_through_its_second_node():
+    found = arc(CHAIN, "Y", "A")
+    assert (found.sense, list(found.events)) == ("positive_unate", ["r"])
+    assert [(event.before, event.state) for event in found.events["r"]] == [((0, 1), (0, 0))]
+
+
+@pytest.mark.parametrize("cell", [CHAIN, RIPPLE, CVSL], ids=["chain", "ripple", "cvsl"])
+def test_one_look_up_in_the_statetable_gives_the_settled_state(cell):
+    for vector in vectors(cell):
+        for state in itertools.product((0, 1), repeat=len(cell.nodes)):
+            assert looked_up(cell, vector, state) == next_state(cell, vector, state), (vector, state)
+
+
+def test_chain_statetable_gives_the_second_round_at_once():
+    rows = [" : ".join(" ".join(words) for words in row) for row in statetable_rows(CHAIN)]
+    assert rows == ["L L : - - : L L", "L H : L - : N N", "L H : H - : N H", "H L : - - : H L", "H H : - - : H H"]
+
+
+def test_unknown_node_leaves_unknown_only_what_it_decides():
+    assert next_state(CHAIN, (0, 1), (None, 0)) == (None, None)
+    assert next_state(CHAIN, (0, 1), (1, None)) == (1, 1)
+    assert next_state(CHAIN, (0, 0), (None, None)) == (0, 0)
+
+
+@pytest.mark.parametrize("cell", [CHAIN, CVSL], ids=["chain", "cvsl"])
+def test_statetable_never_claims_a_level_that_the_description_leaves_unknown(cell):
+    for vector in vectors(cell):
+        for state in itertools.product((0, 1, None), repeat=len(cell.nodes)):
+            wanted = next_state(cell, vector, state)
+            found = looked_up(cell, vector, state)
+            assert all(level is None or level == settled for level, settled in zip(found, wanted)), (vector, state)
+
+
+def test_sensor_description_leaves_sense_open_and_stores_two_nodes(sensor):
+    assert (sensor.inputs, sensor.bias, list(sensor.nodes), sensor.outputs) == (
+        ["REQ", "CLR"], {"SENSE": "open"}, ["READY", "IDONE"], {"DONE": "IDONE"})
+
+
+def test_sensor_arcs_are_req_both_edges_and_clr_falling_only(sensor):
+    found = {(item.related, item.sense): {edge: [(event.before, event.state) for event in made]
+                                          for edge, made in item.events.items()} for item in arcs(sensor)}
+    assert found == {("REQ", "positive_unate"): {"r": [((0, 0), (1, 0))], "f": [((1, 0), (1, 1))]},
+                     ("CLR", "negative_unate"): {"f": [((1, 0), (1, 1))]}}
+
+
+def walked(cell, run):
+    """DONE after each vector of a run, from the state that its first vector sets."""
+    state, shown_levels = next_state(cell, run[0], (None,) * len(cell.nodes)), []
+    for vector in run:
+        state = next_state(cell, vector, state)
+        shown_levels.append(shown(cell, vector, state)["DONE"])
+    return shown_levels
+
+
+# REQ CLR: a rising REQ sets DONE; a CLR that falls while REQ stays high does not (design review V2).
+@pytest.mark.parametrize("run, wanted", [
+    ([(0, 0), (1, 0), (1, 1), (1, 0)], [0, 1, 0, 0]),
+    ([(0, 1), (1, 1), (1, 0), (0, 0), (1, 0)], [0, 0, 0, 0, 1]),
+    ([(1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0)], [0, 0, 0, 0, 0, 1]),
+])
+def test_sensor_done_is_set_by_a_rising_req_only(sensor, run, wanted):
+    assert walked(sensor, run) == wanted
+
+
+def test_sensor_statetable_reads_ready_only_where_req_is_high_and_clr_low(sensor):
+    rows = [" : ".join(" ".join(words) for words in row) for row in statetable_rows(sensor)]
+    assert rows == ["L L : - - : H L", "L H : - - : H L", "H L : L - : N N", "H L : H - : N H", "H H : - - : L L"]
+    for vector in vectors(sensor):
+        for state in itertools.product((0, 1), repeat=2):
+            assert looked_up(sensor, vector, state) == next_state(sensor, vector, state)
+
+
+def test_stable_state_that_no_run_reaches_gives_no_event(sensor):
+    assert next_state(sensor, (1, 0), (0, 1)) == (0, 1)
+    assert ((1, 0), (0, 1)) not in reached(sensor)
+    assert not [event for event in events(sensor) if event.state == (0, 1)]
+    with pytest.raises(CharacteriseError, match="no run of inputs reaches"):
+        path_to(sensor, (1, 0), (0, 1))
+
+
+def test_sensor_at_power_up_knows_done_only_once_req_is_low_or_clr_high(sensor):
+    unknown = (None, None)
+    assert {vector: next_state(sensor, vector, unknown) for vector in vectors(sensor)} == {
+        (0, 0): (1, 0), (0, 1): (1, 0), (1, 0): (None, None), (1, 1): (0, 0)}
+
+
+# OPEN BIAS PINS
+
+@pytest.fixture(scope="module")
+def sensor_library(sensor):
+    """The Liberty group of yo_cscd written from made-up figures: 3.5 ns to a rising DONE and 0.2 ns to a falling one."""
+    results = {}
+    for pin in sensor.inputs:
+        figures = []
+        for event in (event for event in events(sensor) if event.related == pin):
+            delay = 3.5 if event.switched[0][1] else 0.2
+            figures.append({"delay": {"DONE": grid(delay)}, "slew": {"DONE": grid(0.1)}, "energy": grid(delay / 10),
+                            "leakage": {event.before: 480000.0}})
+        results[pin] = (figures, {"rise": 0.005, "fall": 0.005})
+    text = library_text(typical_corners()[0], [sensor], {"yo_cscd": results | {None: {"SENSE": 0.014}}})
+    return group(parse_liberty(text), "cell", "yo_cscd")
+
+
+def test_sensor_liberty_gives_sense_an_input_capacitance_and_no_arc(sensor_library):
+    sense = group(sensor_library, "pin", "SENSE")
+    assert (sense["direction"], sense["capacitance"]) == ("input", 0.014)
+    done = group(sensor_library, "pin", "DONE")
+    timings = {unquoted(timing["related_pin"]): timing for timing in done.get_groups("timing")}
+    assert sorted(timings) == ["CLR", "REQ"]
+    assert [len(timings["REQ"].get_groups(kind)) for kind in ("cell_rise", "cell_fall")] == [1, 1]
+    assert [len(timings["CLR"].get_groups(kind)) for kind in ("cell_rise", "cell_fall")] == [0, 1]
+    assert (timings["REQ"]["timing_sense"], timings["CLR"]["timing_sense"]) == ("positive_unate", "negative_unate")
+    assert (done["state_function"], done["internal_node"]) == ("IDONE", "IDONE")
+
+
+# The events start from REQ CLR = 00 and 10, and at 10 the stored READY decides the state.
+def test_sensor_liberty_states_its_leakage_only_where_the_inputs_decide_the_state(sensor_library):
+    assert [unquoted(power["when"]) for power in sensor_library.get_groups("leakage_power")] == ["!REQ & !CLR"]
+
+
+def test_open_pin_has_no_source_in_any_copy(sensor):
+    corner = typical_corners()[0]
+    assert sources(sensor, corner) == {"dd": corner.vdd}
+    for pin in sensor.inputs:
+        for part in deck_parts(sensor, pin):
+            deck = event_deck(sensor, pin, corner, Path("yo_cscd.spice"), Path("cornerMOShv.lib"), part)
+            nets = re.findall(r"^X\S+ (\S+) ", deck, re.M)
+            assert nets and len(set(nets)) == len(nets)
+            assert not [line for line in deck.splitlines() if not line.startswith("X") and set(line.split()) & set(nets)]
+
+
+def test_open_pin_capacitance_comes_from_an_ac_current_at_the_idle_vector(sensor):
+    deck = bias_deck(sensor, typical_corners()[0], Path("yo_cscd.spice"), Path("cornerMOShv.lib"))
+    assert ".tran" not in deck and wanted_measures(deck) == ["capacitance_SENSE"]
+    assert re.search(r"^ISENSEopen0 0 senseopen0 dc 0 ac 1$", deck, re.M)
+    assert {line.split(" 0 ", 1)[1] for line in deck.splitlines() if line.startswith(("VREQ", "VCLR"))} == {"pwl(0n 0)"}
+
+
+def test_held_and_open_pins_share_the_bias_deck():
+    both = Cell("yo_both", 1.0, ["A", "Y", "IDD", "SENSE", "VDD", "VSS"], ["A"], {"Y": "!A"}, bias={"IDD": 0.8, "SENSE": "open"})
+    deck = bias_deck(both, typical_corners()[0], Path("cell.spice"), Path("cornerMOShv.lib"))
+    assert wanted_measures(deck) == ["charge_IDD_r", "charge_IDD_f", "capacitance_SENSE"]
+    assert re.search(r"^VIDDopen0 iddopen0 0 0.8$", deck, re.M) and not re.search(r"^VSENSE", deck, re.M)
+
+
+@pytest.mark.parametrize("farads", [1e-21, 1.4e-14])
+def test_open_capacitance_just_above_zero_is_taken(sensor, farads):
+    found = bias_capacitance(sensor, typical_corners()[0], {"capacitance_SENSE": farads})
+    assert found == {"SENSE": pytest.approx(farads * 1e12)}
+
+
+@pytest.mark.parametrize("farads", [0.0, -1e-21])
+def test_open_capacitance_of_zero_or_less_is_refused(sensor, farads):
+    corner = typical_corners()[0]
+    says = f"^yo_cscd SENSE at {corner.name}: an open pin's capacitance of .* fF is not positive$"
+    with pytest.raises(CharacteriseError, match=says):
+        bias_capacitance(sensor, corner, {"capacitance_SENSE": farads})
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-15, 3e-15), (3e-15, 2e-15)])
+def test_held_pin_capacitance_takes_the_larger_edge(rise, fall):
+    corner = typical_corners()[0]
+    found = bias_capacitance(CVSL, corner, {"charge_IDD_r": -rise, "charge_IDD_f": fall})
+    assert found == {"IDD": pytest.approx(3e-15 / corner.vdd * 1e12)}
+
+
 # DESCRIPTIONS
 
 def test_committed_cvsl_description_loads_with_its_bias_and_state():
@@ -220,13 +435,21 @@ def test_committed_cvsl_description_loads_with_its_bias_and_state():
     ("garbled_state", "'A &' ends too early"),
     ("state_named_like_a_port", "state A has the name of a port"),
     ("garbled_legal", "'A & (' ends too early"),
-    ("bias_not_a_number", "a bias is not a number of volts"),
+    ("bias_not_a_number", 'a bias is not a number of volts or "open"'),
+    ("bias_open_capitalised", 'a bias is not a number of volts or "open"'),
     ("bias_on_a_rail", "bias pin VDD is a rail or an output"),
     ("port_twice", "port A is in ports more than once"),
     ("ports_differ_in_case", "port A is in ports more than once, counting names that differ in case"),
     ("no_vss", "ports lack VSS"),
     ("no_input", "no port is an input"),
     ("binary", "not TOML"),
+    ("drawn_word", "drawn is not true or false"),
+    ("state_reads_an_undefined_node", "state IQ reads NEXT, which is neither an input nor a state node"),
+    ("state_reads_a_node_in_another_case", "state IQ reads ready, which is neither an input nor a state node"),
+    ("state_reads_an_output", "state IQ reads Y, which is neither an input nor a state node"),
+    ("state_reads_a_bias_pin", "state IQ reads IDD, which is neither an input nor a state node"),
+    ("state_never_settles", "yo_inv_x1: the state never settles at A=1, from P=0 Q=0"),
+    ("state_set_and_reset_through_a_node", "yo_inv_x1: Q is both set and reset at A=1 with P=1 Q=0"),
 ])
 def test_bad_description_names_its_file(case, says):
     path = CASES / "descriptions" / f"{case}.arcs.toml"
@@ -325,7 +548,10 @@ def inverter_values(corner, lower_ns, upper_ns, charges=(-1e-14, 1e-14)):
     """Measures of every event of yo_inv_x1 from A, each output crossing its lower and upper slew levels at the given times,
     and the charges that the input source gives on its rise and fall."""
     values = {}
-    for name in wanted_measures(event_deck(INVERTER, "A", corner, Path("yo_inv_x1.spice"), Path("cornerMOShv.lib"))):
+    decks = [event_deck(INVERTER, "A", corner, Path("yo_inv_x1.spice"), Path("cornerMOShv.lib"), part)
+             for part in deck_parts(INVERTER, "A")]
+    names = [name for deck in decks for name in wanted_measures(deck)]
+    for name in names:
         kind = name.split("_")[0]
         values[name] = {"delay": 1e-10, "lower": lower_ns * 1e-9, "upper": upper_ns * 1e-9}.get(kind, -1e-13)
     values["charge_r"], values["charge_f"] = charges
@@ -346,7 +572,7 @@ def test_zero_slew_is_refused():
 
 @pytest.mark.parametrize("cell, pin", [(INVERTER, "A"), (CVSL, "A_B")])
 def test_capacitance_charge_is_taken_over_the_input_ramp_alone(cell, pin):
-    deck = event_deck(cell, pin, typical_corners()[0], Path("cell.spice"), Path("cornerMOShv.lib"))
+    deck = event_deck(cell, pin, typical_corners()[0], Path("cell.spice"), Path("cornerMOShv.lib"), "cap")
     words = re.search(rf"^V{pin}cap \S+ 0 pwl\((.*)\)$", deck, re.M)[1].split()
     points = [(float(time.rstrip("n")), float(volts)) for time, volts in zip(words[::2], words[1::2])]
 
@@ -514,3 +740,72 @@ def test_pin_capacitance_matches_a_small_signal_run(typical, tmp_path):
     for edge in ("rise", "fall"):
         assert pin[f"{edge}_capacitance"] == pytest.approx(reference[edge], rel=0.03), (edge, reference)
     assert min(reference.values()) <= pin["capacitance"] <= max(reference.values())
+
+
+# SENSOR SCHEMATIC
+# yo_cscd has no layout yet, so these runs read its committed schematic.
+
+SENSOR_NETLIST = ROOT / "spice" / "yo_cscd.spice"
+
+
+# From REQ CLR = 00 through every move from every state that a run reaches. In the seventh and eighth vectors CLR
+# pulses after DONE has risen, with REQ held high (design review V2).
+SENSOR_TOUR = [(0, 0), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1), (1, 0), (1, 1), (0, 1), (1, 1), (1, 0), (0, 0)]
+
+
+def test_sensor_tour_makes_every_move_from_every_state_that_a_run_reaches(sensor):
+    state, made = next_state(sensor, SENSOR_TOUR[0], (None, None)), set()
+    for vector, moved in zip(SENSOR_TOUR, SENSOR_TOUR[1:]):
+        made.add(((vector, state), next(pin for pin in sensor.inputs if flipped(sensor, vector, pin) == moved)))
+        state = next_state(sensor, moved, state)
+    assert made == {(key, pin) for key in reached(sensor) for pin in sensor.inputs}
+
+
+def tour_deck(cell, corner, run):
+    """The run of vectors through one copy of the cell, each output read 0.5 ns before the next move."""
+    end = edge_time([run])
+    models = KIT_ROOT / "libs.tech/ngspice/models/cornerMOShv.lib"
+    lines = [f"* {cell.name} tour at {corner.name}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
+             f".include {SENSOR_NETLIST}"]
+    lines += source_lines(cell, corner, "tour", run, end)
+    lines += instance_lines(cell, corner, "tour", "tour", LOADS_PF[0])
+    measures = [f".meas tran {pin}_{k} find v({pin.lower()}tour) at={IDLE_NS + k * SETTLE_NS - 0.5:g}n"
+                for k in range(len(run)) for pin in cell.outputs]
+    return "\n".join(lines + [OPTIONS, f".tran {STEP_PS}p {end:g}n 0 {MAX_STEP_PS}p", *measures, ".end", ""])
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_sensor_schematic_follows_its_description_over_the_tour(sensor, tmp_path, process):
+    corner = next(corner for corner in load_corners(LIMITS) if corner.process == process)
+    text, _ = run_deck(tmp_path, tour_deck(sensor, corner, SENSOR_TOUR), KIT_ROOT)
+    values = parse_measures(text, [f"DONE_{k}" for k in range(len(SENSOR_TOUR))])
+    levels = [1 if volts >= 0.9 * corner.vdd else 0 if volts <= 0.1 * corner.vdd else None for volts in values.values()]
+    assert levels == walked(sensor, SENSOR_TOUR), list(zip(SENSOR_TOUR, values.values()))
+
+
+def stepped_sense_pf(folder, corner, microamperes=1.0):
+    """SENSE's capacitance from a small current step into the open pin: the charge that the pin stores while it moves
+    to its new level, over that move, where the stored charge is the step's current less what the pin's conductance
+    passes. A second copy without the step gives the moved voltage as a difference."""
+    models = KIT_ROOT / "libs.tech/ngspice/models/cornerMOShv.lib"
+    deck = "\n".join([
+        f"* yo_cscd SENSE current step at {corner.name}", f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}",
+        f".include {SENSOR_NETLIST}", f"Vdd vdd 0 {corner.vdd:g}", "Vreq req 0 0", "Vclr clr 0 0",
+        "Xstepped sense req clr done vdd 0 yo_cscd", "Xstill still req clr still_done vdd 0 yo_cscd",
+        f"Cdone done 0 {CAPACITANCE_LOAD_PF}p", f"Cstill still_done 0 {CAPACITANCE_LOAD_PF}p",
+        f"Istep 0 sense pwl(0 0 1n 0 1.001n {microamperes}u)", "Emoved moved 0 sense still 1",
+        ".option klu method=gear reltol=1e-4 chgtol=1e-17", ".tran 1p 5n 0 2p",
+        ".meas tran final find v(moved) at=4.9n", ".meas tran area integ v(moved) from=1n to=4.9n", ".end", ""])
+    text, _ = run_deck(folder, deck, KIT_ROOT)
+    values = parse_measures(text, ["final", "area"])
+    stored = microamperes * 1e-6 * (values["final"] * 3.9e-9 - values["area"]) / values["final"]
+    return stored / values["final"] * 1e12
+
+
+# A current step charges SENSE against its own conductance, as a sensed current does, and so checks the AC figure.
+def test_open_sense_capacitance_matches_a_current_step(sensor, tmp_path):
+    corner = typical_corners()[0]
+    deck = bias_deck(sensor, corner, SENSOR_NETLIST, KIT_ROOT / "libs.tech/ngspice/models/cornerMOShv.lib")
+    text, _ = run_deck(tmp_path / "ac", deck, KIT_ROOT)
+    found = bias_capacitance(sensor, corner, parse_measures(text, wanted_measures(deck)))["SENSE"]
+    assert found == pytest.approx(stepped_sense_pf(tmp_path / "step", corner), rel=0.03)

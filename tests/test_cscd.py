@@ -229,7 +229,7 @@ def test_wrong_file_count_is_refused(tmp_path):
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "yokedrail.limits.toml"
-SENSOR = ROOT / "spice" / "yo_cscd.spice"
+SENSOR = ROOT / "build" / "extracted" / "yo_cscd.spice"
 GATE = ROOT / "build" / "extracted" / "yo_cvsl_and2.spice"
 RUNS = ROOT / "build" / "signoff" / "yokedrail" / "spec"
 TYPICAL = "tt_3p30V_25C"
@@ -240,7 +240,15 @@ def typical():
     return corner
 
 
+def extracted():
+    """The extracted netlists that sign-off simulates, extracted again if a clean build has none yet."""
+    for path in (SENSOR, GATE):
+        if not path.is_file():
+            subprocess.run(["signoff", "extract", "signoff/yokedrail.toml", path.stem], cwd=ROOT, check=True)
+
+
 def header(corner):
+    extracted()
     return [f"* second simulation at {corner.name}",
             f".lib {KIT_ROOT / 'libs.tech/ngspice/models/cornerMOShv.lib'} mos_{corner.process}",
             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {SENSOR}", f".include {GATE}"]
@@ -256,8 +264,6 @@ def signed_off(bench):
 
 def bench_with_measures(folder, name, lines):
     """The bench deck at the typical corner, with ngspice measures added after its own commands."""
-    if not GATE.is_file():
-        subprocess.run(["signoff", "extract", "signoff/yokedrail.toml", "yo_cvsl_and2"], cwd=ROOT, check=True)
     corner = typical()
     body = (ROOT / "benches" / f"{name}.sp").read_text().replace("{vdd/2}", f"{corner.vdd / 2:g}").splitlines()[1:]
     at = body.index(".endc")

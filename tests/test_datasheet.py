@@ -1,3 +1,4 @@
+import itertools
 import re
 import shutil
 import sys
@@ -17,6 +18,7 @@ DOCS = ROOT / "doc" / "cells"
 TYPICAL = ROOT / "lib" / "yokedrail_tt_3p30V_25C.lib"
 CASES = ROOT / "tests" / "cases" / "datasheet"
 PROBE = CASES / "yo_probe_cvsl.lib"
+ARM = CASES / "yo_probe_arm.lib"
 CONFIG = CASES / "probe.toml"
 LEVEL = CASES / "probe.sim.probe_level" / "spec" / "values.csv"
 SENSE = CASES / "probe.sim.probe_sense" / "spec" / "values.csv"
@@ -24,12 +26,13 @@ SLEWS_NS = (0.02, 0.06, 0.18, 0.54, 1.6)
 LOADS_PF = (0.001, 0.004, 0.012, 0.035, 0.1)
 
 
-def run(tmp_path, cell="yo_inv_x1", kit_cell="sg13g2_inv_1", benches=(), **folders):
+def run(tmp_path, cell="yo_inv_x1", kit_cell="sg13g2_inv_1", benches=(), figures=(), **folders):
     """Exit status and output path of the command line, writing into a folder that does not exist yet.
-    benches: (values.csv, [row, ...]) for each --bench."""
+    benches: (values.csv, [row, ...]) for each --bench; figures: (bench, [name, ...]) for each --figure."""
     out = tmp_path / "doc" / f"{cell}.rst"
     options = [text for name, folder in folders.items() for text in (f"--{name}", str(folder))]
     options += [text for path, rows in benches for text in ("--bench", str(path), *rows)]
+    options += [text for bench, names in figures for text in ("--figure", bench, *names)]
     return datasheet.main([cell, kit_cell, str(out)] + options), out
 
 
@@ -92,8 +95,20 @@ def probe_folders(tmp_path, text=None):
     return {"lib": lib, "lef": lef, "config": CONFIG}
 
 
-def run_probe(tmp_path, benches=(), text=None):
-    return run(tmp_path, cell="yo_probe_cvsl", kit_cell="sg13g2_and2_1", benches=benches, **probe_folders(tmp_path, text))
+def run_probe(tmp_path, benches=(), text=None, figures=(), config=CONFIG):
+    folders = probe_folders(tmp_path, text) | {"config": config}
+    return run(tmp_path, cell="yo_probe_cvsl", kit_cell="sg13g2_and2_1", benches=benches, figures=figures, **folders)
+
+
+def run_arm(tmp_path, text=None):
+    """The datasheet of yo_probe_arm, whose statetable has two nodes, beside the kit's delay cell."""
+    lib, lef = tmp_path / "lib", tmp_path / "lef"
+    for folder in (lib, lef):
+        folder.mkdir()
+    for corner in datasheet.OUR_CORNERS:
+        (lib / f"yokedrail_{corner}.lib").write_text((ARM.read_text() if text is None else text).replace("probe_tt", f"yokedrail_{corner}"))
+    (lef / "yo_probe_arm.lef").write_text("MACRO yo_probe_arm\n  SIZE 8.64 BY 15.12 ;\nEND yo_probe_arm\n")
+    return run(tmp_path, cell="yo_probe_arm", kit_cell="sg13g2_dlygate4sd3_1", lib=lib, lef=lef)
 
 
 # COMMITTED DATASHEETS
@@ -319,6 +334,73 @@ def test_garbled_statetable_is_refused(tmp_path, row, garbled, words):
         probe(tmp_path, PROBE.read_text().replace(row, garbled), cell="yo_probe_cvsl")
 
 
+def arm_rows(text):
+    """The body rows of the State section's grid table, as lists of cells."""
+    lines = text[text.index("\nState\n"):].splitlines()
+    body = itertools.takewhile(lambda line: line[:1] in ("|", "+"), lines[next(n for n, line in enumerate(lines) if line.startswith("+=")):])
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in body if line.startswith("|")]
+
+
+def test_two_nodes_with_present_states_are_kept_row_by_row(tmp_path):
+    figures = probe(tmp_path, ARM.read_text(), cell="yo_probe_arm")
+    assert isinstance(figures.statetable, datasheet.NodeTable)
+    assert figures.statetable.inputs == ["REQ", "CLR"] and figures.statetable.nodes == ["READY", "IDONE"]
+    assert figures.statetable.rows[2] == (("H", "L", "L", "-"), ("N", "N"))
+    assert figures.functions == {"DONE": "IDONE"}
+
+
+def test_node_table_is_shown_as_the_liberty_rows(tmp_path):
+    status, out = run_arm(tmp_path)
+    assert status == 0
+    text = out.read_text()
+    assert "READY and IDONE are the nodes of the statetable of yo_probe_arm. DONE follows IDONE and READY drives no output." in text
+    assert "The rows cover every state of the inputs and nodes." in text
+    assert "| REQ | CLR | READY | IDONE | next READY | next IDONE |" in text
+    assert arm_rows(text) == [["0", "0", "any", "any", "1", "0"], ["0", "1", "any", "any", "1", "0"],
+                              ["1", "0", "0", "any", "holds", "holds"], ["1", "0", "1", "any", "holds", "1"],
+                              ["1", "1", "any", "any", "0", "0"]]
+
+
+def test_node_table_counts_the_states_it_leaves_out(tmp_path):
+    status, out = run_arm(tmp_path, ARM.read_text().replace("        L H : - - : H L, \\\n", ""))
+    assert status == 0
+    assert "The rows cover 12 of the 16 states of the inputs and nodes." in out.read_text()
+
+
+@pytest.mark.parametrize("present, kind", [("-", datasheet.StateTable), ("L", datasheet.NodeTable)])
+def test_one_node_reading_its_present_state_is_kept_row_by_row(tmp_path, present, kind):
+    text = PROBE.read_text().replace("H L H L : - : H", f"H L H L : {present} : H")
+    figures = probe(tmp_path, text, cell="yo_probe_cvsl")
+    assert isinstance(figures.statetable, kind)
+    assert figures.statetable.nodes == ["IZ"]
+
+
+def test_one_node_table_row_by_row_names_each_output(tmp_path):
+    status, out = run_probe(tmp_path, text=PROBE.read_text().replace("H L H L : - : H", "H L H L : L : H"))
+    assert status == 0
+    text = out.read_text()
+    assert "IZ is the node of the statetable of yo_probe_cvsl. Z follows IZ and ZB is ``!IZ``." in text
+    assert "The rows cover 17 of the 32 states of the inputs and nodes." in text
+
+
+@pytest.mark.parametrize("row, garbled, words", [
+    ("H L : L - : N N", "H L : L : N N", "cannot read the statetable row 'H L : L : N N'"),
+    ("H L : L - : N N", "H L : L - : N", "cannot read the statetable row 'H L : L - : N'"),
+    ("H L : L - : N N", "H L : N - : N N", "the statetable row 'H L : N - : N N' has a level other than"),
+    ("H L : L - : N N", "H L : L - : N -", "the statetable row 'H L : L - : N -' has a level other than"),
+    ("H L : L - : N N", "H L : - - : N N", "the statetable gives H L H L two next states"),
+], ids=["short present", "short next", "present level", "next level", "overlap"])
+def test_garbled_node_table_is_refused(tmp_path, row, garbled, words):
+    with pytest.raises(datasheet.DatasheetError, match=f"yo_probe_arm: {re.escape(words)}"):
+        probe(tmp_path, ARM.read_text().replace(row, garbled), cell="yo_probe_arm")
+
+
+def test_output_of_a_node_outside_the_table_is_refused(tmp_path):
+    text = ARM.read_text().replace('internal_node : "IDONE";', 'internal_node : "IQ";')
+    with pytest.raises(datasheet.DatasheetError, match="pin DONE: internal_node IQ is not the node of a statetable"):
+        probe(tmp_path, text, cell="yo_probe_arm")
+
+
 # THRESHOLDS
 
 @pytest.mark.parametrize("kit_slew, note", [((20, 80), "The kit's transition thresholds differ from ours"),
@@ -353,8 +435,8 @@ def bench_copy(tmp_path, text):
     return path
 
 
-def refused(tmp_path, capsys, benches, *words):
-    status, out = run_probe(tmp_path, benches)
+def refused(tmp_path, capsys, benches, *words, figures=()):
+    status, out = run_probe(tmp_path, benches, figures=figures)
     assert status == 1
     assert not out.parent.exists()
     error = capsys.readouterr().err
@@ -444,6 +526,140 @@ def test_bench_without_rows_is_refused(tmp_path, capsys):
     with pytest.raises(SystemExit):
         run_probe(tmp_path, [(LEVEL, [])])
     assert "--bench takes a values.csv and at least one of its rows" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+# PRINTED FIGURES
+
+def logged(folder, values):
+    """A copy of a case run with each run.txt and post.txt named .log, as sign-off names its logs; its values.csv."""
+    spec = folder / values.parent.parent.name / "spec"
+    shutil.copytree(values.parent, spec)
+    for log in [*spec.rglob("run.txt"), *spec.rglob("post.txt")]:
+        log.rename(log.with_suffix(".log"))
+    return spec / "values.csv"
+
+
+def run_copy(tmp_path):
+    """A copy of the probe_sense run, whose logs a test may change."""
+    return logged(tmp_path / "runs", SENSE).parent
+
+
+def test_printed_figures_are_added_at_each_corner(tmp_path):
+    sense = logged(tmp_path / "runs", SENSE)
+    status, out = run_probe(tmp_path, [(sense, ["probe_charge"])], figures=[("probe_sense", ["peak_ua", "width_ns", "peak"])])
+    assert status == 0
+    text = out.read_text()
+    assert table_row(text, "``probe_sense.peak_ua``") == ["32.1", "20.5", ""]
+    assert table_row(text, "``probe_sense.width_ns``") == ["0.812", "1.37", ""]
+    assert table_row(text, "``probe_sense.peak``") == ["0.0000321", "0.0000205", ""]
+    assert ("- We take ``probe_sense.width_ns`` from bench probe_sense in the run "
+            f"``{sense.parent.parent}``, on the extracted layout.") in text
+    assert f"{sense.parent / 'probe_sense'}, " in text.splitlines()[0]
+
+
+def test_bench_without_post_is_read_from_its_run_log_alone(tmp_path):
+    status, out = run_probe(tmp_path, [(logged(tmp_path / "runs", LEVEL), ["probe_swing"])], figures=[("probe_level", ["low_v"])])
+    assert status == 0
+    assert table_row(out.read_text(), "``probe_level.low_v``") == ["0.0123", "0.0214", ""]
+
+
+def test_command_bench_is_read_from_its_command_log(tmp_path):
+    config = tmp_path / "command.toml"
+    config.write_text(CONFIG.read_text().replace('deck = "benches/probe_sense.sp"\npost = ', "command = "))
+    spec = run_copy(tmp_path)
+    for corner in datasheet.OUR_CORNERS:
+        (spec / "probe_sense" / corner / "post.log").rename(spec / "probe_sense" / corner / "command.log")
+        (spec / "probe_sense" / corner / "run.log").unlink()
+    status, out = run_probe(tmp_path, [(spec / "values.csv", ["probe_charge"])], figures=[("probe_sense", ["width_ns"])], config=config)
+    assert status == 0
+    assert table_row(out.read_text(), "``probe_sense.width_ns``") == ["0.812", "1.37", ""]
+
+
+@pytest.mark.parametrize("corner", datasheet.OUR_CORNERS)
+@pytest.mark.parametrize("log", ["run.log", "post.log"])
+def test_missing_log_is_refused(tmp_path, capsys, corner, log):
+    spec = run_copy(tmp_path)
+    (spec / "probe_sense" / corner / log).unlink()
+    refused(tmp_path, capsys, [(spec / "values.csv", ["probe_charge"])],
+            f"{spec / 'probe_sense' / corner / log}: cannot read", figures=[("probe_sense", ["width_ns"])])
+
+
+@pytest.mark.parametrize("corner", datasheet.OUR_CORNERS)
+def test_figure_missing_at_a_corner_is_refused(tmp_path, capsys, corner):
+    spec = run_copy(tmp_path)
+    post = spec / "probe_sense" / corner / "post.log"
+    post.write_text("".join(line for line in post.read_text().splitlines(keepends=True) if not line.startswith("width_ns")))
+    refused(tmp_path, capsys, [(spec / "values.csv", ["probe_charge"])],
+            f"{post.parent}: bench probe_sense printed width_ns 0 times in run.log and post.log, where the datasheet needs it once",
+            figures=[("probe_sense", ["width_ns"])])
+
+
+@pytest.mark.parametrize("log, line, where", [
+    ("post.log", "width_ns = 0.9\n", "(post.log)"),
+    ("run.log", "width_ns = 9.0000000000e-01\n", "(run.log, post.log)"),
+    ("post.log", "WIDTH_NS = 0.9\n", "(post.log)"),
+], ids=["post twice", "run and post", "other case"])
+def test_figure_printed_twice_is_refused(tmp_path, capsys, log, line, where):
+    spec = run_copy(tmp_path)
+    path = spec / "probe_sense" / "tt_3p30V_25C" / log
+    path.write_text(path.read_text() + line)
+    refused(tmp_path, capsys, [(spec / "values.csv", ["probe_charge"])],
+            f"printed width_ns 2 times {where}", figures=[("probe_sense", ["width_ns"])])
+
+
+@pytest.mark.parametrize("garbled", ["width_ns = about 1", "width_ns = 0.812 ns", "width_ns = nan", "width_ns = 1e999",
+                                     "width_ns =", "width_ns = failed", "width_ns = 0,812", "width_ns = 1_000"],
+                         ids=["word", "unit", "nan", "infinite", "empty", "failed", "comma", "underscore"])
+def test_garbled_figure_line_is_refused(tmp_path, capsys, garbled):
+    spec = run_copy(tmp_path)
+    post = spec / "probe_sense" / "ss_3p00V_125C" / "post.log"
+    post.write_text(post.read_text().replace("width_ns = 1.37", garbled))
+    refused(tmp_path, capsys, [(spec / "values.csv", ["probe_charge"])],
+            f"{post}: line 2 '{garbled}' gives width_ns, but not as one finite number", figures=[("probe_sense", ["width_ns"])])
+
+
+@pytest.mark.parametrize("data, words", [(b"width_ns = 1.37", "cut short"), (b"\xff\xfe\x00garbage\n", "not text")])
+def test_cut_or_binary_log_is_refused(tmp_path, capsys, data, words):
+    spec = run_copy(tmp_path)
+    post = spec / "probe_sense" / "ss_3p00V_125C" / "post.log"
+    post.write_bytes(data)
+    refused(tmp_path, capsys, [(spec / "values.csv", ["probe_charge"])], f"{post}: {words}", figures=[("probe_sense", ["width_ns"])])
+
+
+@pytest.mark.parametrize("figures", [[("probe_sense", ["width_ns", "width_ns"])],
+                                     [("probe_sense", ["width_ns"]), ("probe_sense", ["peak_ua", "WIDTH_NS"])]],
+                         ids=["one option", "two options"])
+def test_figure_named_twice_is_refused(tmp_path, capsys, figures):
+    refused(tmp_path, capsys, [(SENSE, ["probe_charge"])], "--figure names probe_sense.width_ns more than once", figures=figures)
+
+
+def test_figures_of_one_run_named_twice_by_bench_are_read(tmp_path):
+    sense = logged(tmp_path / "runs", SENSE)
+    status, out = run_probe(tmp_path, [(sense, ["probe_charge"]), (sense, ["probe_count"])], figures=[("probe_sense", ["width_ns"])])
+    assert status == 0
+
+
+@pytest.mark.parametrize("benches, count", [([], 0), ([(LEVEL, ["probe_swing"]), (SENSE, ["probe_charge"])], 2)],
+                         ids=["no run", "two runs"])
+def test_figures_without_one_run_are_refused(tmp_path, capsys, benches, count):
+    refused(tmp_path, capsys, benches,
+            f"--figure reads the run of the values.csv of --bench, but --bench names {count} of them", figures=[("probe_sense", ["width_ns"])])
+
+
+def test_figure_of_an_unknown_bench_is_refused(tmp_path, capsys):
+    refused(tmp_path, capsys, [(SENSE, ["probe_charge"])], f"{CONFIG}: no [[bench]] probe_other", figures=[("probe_other", ["width_ns"])])
+
+
+def test_figure_of_a_bench_without_a_row_in_the_run_is_refused(tmp_path, capsys):
+    refused(tmp_path, capsys, [(SENSE, ["probe_charge"])],
+            f"{SENSE}: no row of bench probe_level, so the netlist of its figures cannot be named", figures=[("probe_level", ["low_v"])])
+
+
+def test_figure_without_names_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        run_probe(tmp_path, [(SENSE, ["probe_charge"])], figures=[("probe_sense", [])])
+    assert "--figure takes a bench and at least one of its figures" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
 
 

@@ -290,6 +290,80 @@ def test_pin_on_the_first_and_last_pin_track_compiles(tmp_path, track):
     assert drawn.pins["A"].y == track * 420
 
 
+DOUBLE_PINS = CASES / "double_height_pins.stick"
+
+
+@pytest.mark.parametrize("track", [19, 35])
+def test_pin_off_the_upper_row_pin_tracks_is_refused(tmp_path, track):
+    path, line = edited(tmp_path, "pin B", f"pin B input s1,t{track}", DOUBLE_PINS)
+    error = refused(tmp_path, [path])
+    assert (error.path, error.line) == (str(path), line)
+    assert "Metal1 tracks 2 to 16 or 20 to 34" in error.message
+
+
+@pytest.mark.parametrize("track", [20, 34])
+def test_pin_on_the_upper_row_first_and_last_pin_track_compiles(tmp_path, track):
+    path, _ = edited(tmp_path, "pin B", f"pin B input s1,t{track}", DOUBLE_PINS)
+    drawn, = compile_into(tmp_path, [path])
+    assert drawn.pins["B"].y == track * 420
+
+
+def test_pin_of_a_single_height_cell_in_the_upper_row_span_is_refused(tmp_path):
+    path, line = edited(tmp_path, "pin A", "pin A input s1,t20", INVERTER)
+    error = refused(tmp_path, [path])
+    assert (error.path, error.line) == (str(path), line)
+    assert error.message.endswith("on Metal1 tracks 2 to 16")
+
+
+def unlabelled_inverter(folder, label):
+    """The inverter with Y drawn as an inner net, and a label statement."""
+    path, _ = edited(folder, "pin Y", label)
+    return path
+
+
+def test_label_names_an_inner_net_in_gds_and_not_in_lef(tmp_path):
+    path = unlabelled_inverter(tmp_path, "label Y s2,t6")
+    drawn, = compile_into(tmp_path, [path])
+    assert ("metal1_text", "Y", drawn.template.metal2_x(2), 6 * 420) in drawn.labels
+    assert "Y" not in drawn.pins
+    lef = (tmp_path / "lef" / "yo_inv_x1.lef").read_text()
+    assert "PIN Y" not in lef and "OBS" in lef
+
+
+@pytest.mark.parametrize("label, word", [
+    ("label Y 0.72,t6", "not on the net's Metal1"),
+    ("label A s1,t6", "is a rail or a pin"),
+    ("label VDD s1,t18", "is a rail or a pin"),
+    ("label Y", "expected 'label NET X,Y'"),
+    ("label Z s2,t6", "not on the net's Metal1"),
+], ids=["off_metal", "on_a_pin", "on_a_rail", "garbled", "unknown_net"])
+def test_bad_label_is_refused_at_its_line(tmp_path, label, word):
+    path = unlabelled_inverter(tmp_path, label)
+    error = refused(tmp_path, [path])
+    assert (error.path, error.line) == (str(path), line_of(path, "label"))
+    assert word in error.message
+
+
+def test_label_given_twice_is_refused(tmp_path):
+    path = unlabelled_inverter(tmp_path, "label Y s2,t6")
+    path.write_text(path.read_text() + "label Y s2,t8\n")
+    error = refused(tmp_path, [path])
+    assert error.line == len(path.read_text().splitlines())
+    assert "labelled twice" in error.message
+
+
+def test_supply_piece_in_the_other_band_gets_a_bar_and_no_rail_path(tmp_path):
+    drawn, = compile_into(tmp_path, [CASES / "supply_in_other_band.stick"])
+    height = drawn.height
+    pieces = {net: sorted((piece.bbox() for piece in drawn.nets["metal1"][net].merged().each()), key=lambda box: box.bottom)
+              for net in ("VDD", "VSS")}
+
+    # Each supply's Metal1 is its rail, a via pad on it and the bar on the other kind's diffusion, joined only by the strap.
+    assert [box.top for box in pieces["VDD"]][-1] == height + 220
+    assert any(box.top < 2080 for box in pieces["VDD"])
+    assert any(box.bottom > 3320 and box.top < height - 220 for box in pieces["VSS"])
+
+
 def strap(folder, wire2):
     path, _ = edited(folder, None, wire2)
     path.write_text(path.read_text() + "via1 Y s2,t8\n")
@@ -313,6 +387,22 @@ def test_metal2_strap_at_mn_a_and_mn_c_compiles(tmp_path):
     via = drawn.shapes["via1"].bbox()
     metal2 = drawn.nets["metal2"]["Y"].bbox()
     assert (via.left - metal2.left, metal2.right - via.right, via.bottom - metal2.bottom) == (5, 5, 5)
+
+
+def test_every_via1_is_under_obs_in_lef(tmp_path):
+    path, _, _ = strap(tmp_path, "wire2 Y s2,t8 s2,t12 width 0.3")
+    drawn, = compile_into(tmp_path, [path])
+    lef = (tmp_path / "lef" / "yo_inv_x1.lef").read_text()
+    obs = lef[lef.index("  OBS"):]
+    via = drawn.shapes["via1"].bbox()
+    assert "    LAYER Via1 ;" in obs
+    assert f"RECT {via.left / 1000:g} {via.bottom / 1000:g} {via.right / 1000:g} {via.top / 1000:g} ;" in obs
+
+
+def test_each_rail_of_a_double_height_cell_is_labelled(tmp_path):
+    drawn, = compile_into(tmp_path, [CASES / "double_height_vss_rows.stick"])
+    rails = sorted((label[1], label[3]) for label in drawn.labels if label[1] in ("VDD", "VSS"))
+    assert rails == [("VDD", 7560), ("VSS", 0), ("VSS", 15120)]
 
 
 def test_tap_too_narrow_for_a_tie_contact_is_refused(tmp_path):

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -23,10 +24,14 @@ FLOW_TEMPLATE = ROOT / "flow" / "template.py"
 FLOORPLAN = ("CORE_UTILIZATION", "CORE_ASPECT_RATIO", "PLACE_DENSITY")
 SINGLE = "probe_single"
 DOUBLE = "probe_double"
+TRIPLE = "probe_triple"
 SITE_LEF = ROOT / "template" / row_template.SITE_LEF
 TRACKS_TCL = ROOT / "template" / row_template.TRACKS_TCL
-DIE_AREA = "0 0 24 37.8"
-CORE_AREA = "0.96 0 23.04 37.8"
+DOUBLE_HEIGHT_TCL = ROOT / "flow" / "double_height.tcl"
+SENSOR_LEF = ROOT / "lef" / "yo_cscd.lef"
+# Five rows, wide enough for the sensor
+DIE_AREA = "0 0 96 37.8"
+CORE_AREA = "0.96 0 95.04 37.8"
 
 
 @pytest.fixture
@@ -100,6 +105,7 @@ def write_probe_lef(directory, template):
         'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
         + probe_macro(SINGLE, template, columns=1, rows=1)
         + probe_macro(DOUBLE, template, columns=2, rows=2)
+        + probe_macro(TRIPLE, template, columns=2, rows=3)
         + "END LIBRARY\n"
     )
     return path
@@ -116,11 +122,41 @@ def library_macros():
     return names
 
 
+def macro_text(name):
+    for path in library_lefs():
+        found = re.search(rf"^MACRO\s+{name}\s*$(.*?)^END\s+{name}\s*$", path.read_text(), re.MULTILINE | re.DOTALL)
+        if found:
+            return found.group(1)
+    raise AssertionError(f"no LEF in lef/ describes {name}")
+
+
+def macro_size(name):
+    width, height = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro_text(name), re.MULTILINE).groups()
+    return float(width), float(height)
+
+
+def single_height_macros(template):
+    return [name for name in library_macros() if macro_size(name)[1] == template.number("site.height")]
+
+
+def macro_rails(name):
+    """(y, net) for each Metal1 shape of a supply pin that spans the cell, as the cell is drawn."""
+    width, _ = macro_size(name)
+    rails = []
+    for net, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro_text(name), re.MULTILINE | re.DOTALL):
+        if not re.search(r"^\s*USE\s+(POWER|GROUND)\s*;", body, re.MULTILINE):
+            continue
+        for left, bottom, right, top in re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body):
+            if float(left) <= 0 and float(right) >= width:
+                rails.append((round((float(bottom) + float(top)) / 2, 3), net))
+    return sorted(rails)
+
+
 def write_netlist(directory, instances):
     nets = [f"n{index}" for index in range(len(instances) + 1)]
     lines = ["module probe ();", f"  wire {', '.join(nets)};"]
     for index, (name, master) in enumerate(instances):
-        if master in (SINGLE, DOUBLE):
+        if master in (SINGLE, DOUBLE, TRIPLE):
             lines.append(f"  {master} {name} (.A({nets[index]}), .Y({nets[index + 1]}));")
         else:
             lines.append(f"  {master} {name} ();")
@@ -172,8 +208,38 @@ foreach inst [$block getInsts] {
 }
 """
 
+# The power grid's Metal1 rails along the rows, as y:net in dbu
+REPORT_RAILS = """
+set rails {}
+foreach net {VDD VSS} {
+  foreach wire [[$block findNet $net] getSWires] {
+    foreach box [$wire getWires] {
+      if {[[$box getTechLayer] getName] eq "Metal1"} {
+        lappend rails "[expr {([$box yMin] + [$box yMax]) / 2}]:$net"
+      }
+    }
+  }
+}
+report rails [lsort -unique $rails]
+"""
 
-def run_openroad(openroad, directory, site_lef, template, placements=()):
+
+def power_grid(template):
+    return [
+        "add_global_connection -net VDD -pin_pattern {^VDD$} -power",
+        "add_global_connection -net VSS -pin_pattern {^VSS$} -ground",
+        "global_connect",
+        "set_voltage_domain -name CORE -power VDD -ground VSS",
+        "define_pdn_grid -name grid -voltage_domains CORE",
+        f"add_pdn_stripe -grid grid -layer Metal1 -width {template.number('rails.width')} -followpins",
+        "pdngen",
+    ]
+
+
+def run_openroad(openroad, directory, site_lef, template, placements=(), snap=False, rows=None, succeed=True):
+    """snap runs the block flow's place_double_height and remove_taps_under_double_height between place_inst and
+    detailed_placement. rows, as
+    (orientation, sites) from the bottom of the core, replace the floorplan's rows."""
     instances = [(name, master) for name, master, *_ in placements]
     if not instances:
         instances = [("single0", SINGLE), ("single1", SINGLE)]
@@ -190,12 +256,28 @@ def run_openroad(openroad, directory, site_lef, template, placements=()):
         f"source {{{TRACKS_TCL}}}",
         REPORT_TEMPLATE,
     ]
+    if rows is not None:
+        script.append("set left [[$block getCoreArea] xMin]")
+        script.append("foreach row [$block getRows] { odb::dbRow_destroy $row }")
+        script += [
+            f"odb::dbRow_create $block ROW_{index} $site $left [expr {{{index} * [$site getHeight]}}] "
+            f"{orient} HORIZONTAL {sites} [$site getWidth]"
+            for index, (orient, sites) in enumerate(rows)
+        ]
+    # The power grid comes before placement, as in the block flow.
     if placements:
+        script += power_grid(template)
         script += [
             f"place_inst -name {name} -location {{{x} {y}}} -status {status}"
             for name, _, x, y, status in placements
         ]
-        script.append(REPORT_PLACEMENT)
+        if snap:
+            script += [
+                f"source {{{DOUBLE_HEIGHT_TCL}}}",
+                "place_double_height",
+                f"remove_taps_under_double_height {template.text('taps.cell')}",
+            ]
+        script += [REPORT_PLACEMENT, REPORT_RAILS]
     script.append("report done 1")
     path = directory / "probe.tcl"
     path.write_text("\n".join(script) + "\n")
@@ -210,22 +292,21 @@ def run_openroad(openroad, directory, site_lef, template, placements=()):
     log = run.stdout + run.stderr
     (directory / "openroad.log").write_text(log)
     figures = dict(re.findall(r"^figure (\S+) (.*)$", run.stdout, re.MULTILINE))
-    assert run.returncode == 0 and "done" in figures, f"openroad stopped early:\n{log}"
+    if succeed:
+        assert run.returncode == 0 and "done" in figures, f"openroad stopped early:\n{log}"
+    else:
+        assert run.returncode != 0 and "done" not in figures, f"openroad went on:\n{log}"
     return figures, log
 
 
 # CHECKS
 
-# R0 rows carry VSS on their bottom edge, as the cells do unflipped
 def rails(figures):
-    height = int(figures["row_height"])
+    """The net of each power grid rail, by its y in dbu."""
     nets = {}
-    for name, value in figures.items():
-        if name.startswith("row."):
-            y, orient = value.split()
-            bottom, top = ("VSS", "VDD") if orient == "R0" else ("VDD", "VSS")
-            for position, net in ((int(y), bottom), (int(y) + height, top)):
-                assert nets.setdefault(position, net) == net, f"rows disagree on the rail at {position} dbu"
+    for entry in figures["rails"].split():
+        y, net = entry.split(":")
+        assert nets.setdefault(int(y), net) == net, f"the power grid has both {nets[int(y)]} and {net} at {y} dbu"
     return nets
 
 
@@ -238,14 +319,15 @@ class RailMismatch(AssertionError):
     pass
 
 
-def check_double_rails(figures):
+def check_double_rails(figures, template):
     height = int(figures["row_height"])
     _, y, _, _ = instance(figures, "double")
-    row_rails = rails(figures)
-    found = [row_rails.get(y + row * height) for row in range(3)]
-    if found != ["VSS", "VDD", "VSS"]:
+    grid = rails(figures)
+    found = [grid.get(y + row * height) for row in range(3)]
+    own = list(template["site.double_rails"])
+    if found != own:
         raise RailMismatch(
-            f"double-height cell at y {y} dbu sits on rails {'-'.join(map(str, found))}, its own are VSS-VDD-VSS"
+            f"double-height cell at y {y} dbu sits on rails {'-'.join(map(str, found))}, its own are {'-'.join(own)}"
         )
 
 
@@ -254,14 +336,14 @@ def check_placement_clean(figures, log):
     assert not re.search(r"check failed", log), log
 
 
-def double_height_placements(double_y, double_status="PLACED"):
-    placements = [("double", DOUBLE, 10.08, double_y, double_status)]
+def double_height_placements(template, double_y, double_status="PLACED", master=DOUBLE, double_x=10.08):
+    placements = [("double", master, double_x, double_y, double_status)]
     placements += [
         (f"single{index}", SINGLE, 9.6 + 0.3 * index, double_y + 1.0, "PLACED") for index in range(4)
     ]
     placements += [
         (f"library{index}", macro, 8.0 + 1.1 * index, double_y + 8.0, "PLACED")
-        for index, macro in enumerate(library_macros())
+        for index, macro in enumerate(single_height_macros(template))
     ]
     return placements
 
@@ -659,24 +741,136 @@ def test_openroad_takes_row_height_from_site_lef(tmp_path, template, openroad):
 
 
 def test_placer_accepts_double_height_cell(tmp_path, template, openroad):
-    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, double_height_placements(1.0))
+    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, double_height_placements(template, 1.0))
     check_placement_clean(figures, log)
-    check_double_rails(figures)
+    check_double_rails(figures, template)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    raises=RailMismatch,
-    reason=(
-        "detailed_placement snaps a 15.12 um cell to the nearest yo_site row of either parity; "
-        "from y 9 um it lands on the MX row at 7.56 um, so its VSS-VDD-VSS rails sit on VDD-VSS-VDD, "
-        "and check_placement has no rail check to report it"
-    ),
-)
-def test_placer_keeps_rails_of_double_height_cell(tmp_path, template, openroad):
-    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, double_height_placements(9.0))
+def test_cells_and_power_grid_put_vss_at_the_bottom_of_r0_rows(tmp_path, template, openroad):
+    height = template.number("site.height")
+    own = {1: ["VSS", "VDD"], 2: list(template["site.double_rails"])}
+    for name in library_macros():
+        nets = own[round(macro_size(name)[1] / height)]
+        assert macro_rails(name) == [(round(row * height, 3), net) for row, net in enumerate(nets)], name
+    figures, _ = run_openroad(openroad, tmp_path, SITE_LEF, template, double_height_placements(template, 1.0))
+    grid = rails(figures)
+    rows = [value.split() for name, value in figures.items() if name.startswith("row.")]
+    assert len(rows) == 5
+    for y, orient in rows:
+        assert grid[int(y)] == ("VSS" if orient == "R0" else "VDD"), f"row at {y} dbu, {orient}"
+
+
+# Starts of the sensor and where place_double_height puts it. The R0 rows lie at 0, 15.12 and 30.24 um, and the
+# one at 30.24 um has no row above it. The MX row at 7.56 um is the nearest row from 3.78 um to 11.34 um.
+SNAPS = [
+    ((10.08, 9.0), (10.08, 15.12)),
+    ((10.08, 3.79), (10.08, 0.0)),
+    ((10.08, 11.33), (10.08, 15.12)),
+    ((10.08, 7.55), (10.08, 0.0)),
+    ((10.08, 7.57), (10.08, 15.12)),
+    ((10.08, 29.0), (10.08, 15.12)),
+    ((10.31, 15.12), (10.08, 15.12)),
+    ((10.33, 15.12), (10.56, 15.12)),
+]
+SNAP_IDS = [
+    "odd row", "just nearer the odd row from below", "just nearer the odd row from above",
+    "just below the middle of two R0 rows", "just above the middle of two R0 rows", "top R0 row has none above",
+    "just nearer the lower site", "just nearer the upper site",
+]
+
+
+@pytest.mark.parametrize("start, end", SNAPS, ids=SNAP_IDS)
+def test_flow_places_sensor_on_vss_rows(tmp_path, template, openroad, start, end):
+    assert SENSOR_LEF.is_file(), f"{SENSOR_LEF} is missing; the flow is checked on the sensor's own LEF"
+    placements = double_height_placements(template, start[1], master="yo_cscd", double_x=start[0])
+    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, placements, snap=True)
     check_placement_clean(figures, log)
-    check_double_rails(figures)
+    check_double_rails(figures, template)
+    x, y, orient, status = instance(figures, "double")
+    dbu = int(figures["dbu"])
+    assert (x, y, orient, status) == (round(end[0] * dbu), round(end[1] * dbu), "R0", "FIRM")
+
+
+@pytest.mark.parametrize("past", [-1, 0, 1], ids=["one site short of the last", "last site", "one site past the last"])
+def test_flow_keeps_sensor_inside_the_core(tmp_path, template, openroad, past):
+    assert SENSOR_LEF.is_file(), f"{SENSOR_LEF} is missing; the flow is checked on the sensor's own LEF"
+    site = template.number("site.width")
+    left, _, right, _ = map(float, CORE_AREA.split())
+    last = left + math.floor(round((right - left - macro_size("yo_cscd")[0]) / site, 6)) * site
+    start = last + past * site
+    placements = double_height_placements(template, 15.12, master="yo_cscd", double_x=round(start, 3))
+    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, placements, snap=True)
+    check_placement_clean(figures, log)
+    dbu = int(figures["dbu"])
+    assert instance(figures, "double") == (round(min(start, last) * dbu), 15120, "R0", "FIRM")
+
+
+def test_flow_removes_only_the_taps_under_the_sensor(tmp_path, template, openroad):
+    assert SENSOR_LEF.is_file(), f"{SENSOR_LEF} is missing; the flow is checked on the sensor's own LEF"
+    tap = template.text("taps.cell")
+    width = macro_size("yo_cscd")[0]
+    tap_width = macro_size(tap)[0]
+    placements = double_height_placements(template, 9.0, master="yo_cscd")
+    placements += [
+        ("tap_under_left", tap, 10.08, 15.12, "FIRM"),
+        ("tap_under_right", tap, round(10.08 + width - tap_width, 3), 15.12, "FIRM"),
+        ("tap_left", tap, round(10.08 - tap_width, 3), 15.12, "FIRM"),
+        ("tap_right", tap, round(10.08 + width, 3), 15.12, "FIRM"),
+        ("tap_above", tap, 10.08, 30.24, "FIRM"),
+    ]
+    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, placements, snap=True)
+    check_placement_clean(figures, log)
+    assert instance(figures, "double")[:2] == (10080, 15120)
+    assert sorted(name for name in figures if name.startswith("inst.tap_")) == [
+        "inst.tap_above", "inst.tap_left", "inst.tap_right"
+    ]
+    assert all(f"inst.{name}" in figures for name, *_ in placements if not name.startswith("tap_")), log
+
+
+@pytest.mark.parametrize("extra, succeed", [(0, True), (-1, False)], ids=["sensor's width", "one site less"])
+def test_flow_needs_a_row_pair_as_wide_as_the_sensor(tmp_path, template, openroad, extra, succeed):
+    assert SENSOR_LEF.is_file(), f"{SENSOR_LEF} is missing; the flow is checked on the sensor's own LEF"
+    sites = math.ceil(macro_size("yo_cscd")[0] / template.number("site.width")) + extra
+    placements = [("double", "yo_cscd", 10.08, 9.0, "PLACED")]
+    rows = [("R0", sites), ("MX", sites)]
+    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, placements, True, rows, succeed)
+    if succeed:
+        check_placement_clean(figures, log)
+        check_double_rails(figures, template)
+        assert instance(figures, "double") == (960, 0, "R0", "FIRM")
+    else:
+        assert "place_double_height: no R0 row with an MX row above it is wide enough for double" in log
+
+
+@pytest.mark.parametrize("rows", [[("R0", 140)] * 5, [("MX", 140)] * 5], ids=["only R0 rows", "only MX rows"])
+def test_flow_refuses_rows_with_no_pair(tmp_path, template, openroad, rows):
+    placements = [("double", DOUBLE, 10.08, 9.0, "PLACED")]
+    _, log = run_openroad(openroad, tmp_path, SITE_LEF, template, placements, True, rows, succeed=False)
+    assert "place_double_height: no R0 row with an MX row above it is wide enough for double" in log
+
+
+def test_flow_refuses_a_cell_three_rows_high(tmp_path, template, openroad):
+    placements = [("triple", TRIPLE, 10.08, 9.0, "PLACED")]
+    _, log = run_openroad(openroad, tmp_path, SITE_LEF, template, placements, snap=True, succeed=False)
+    assert "place_double_height: triple is 22680 dbu high, neither one row nor two" in log
+
+
+# Planted wrong rails, which the check must catch
+@pytest.mark.parametrize("start", [9.0, 3.79, 11.33])
+def test_rail_check_catches_placer_on_odd_row(tmp_path, template, openroad, start):
+    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, double_height_placements(template, start))
+    check_placement_clean(figures, log)
+    assert instance(figures, "double")[1] == 7560
+    with pytest.raises(RailMismatch, match="sits on rails VDD-VSS-VDD"):
+        check_double_rails(figures, template)
+
+
+@pytest.mark.parametrize("y", [7.56, 22.68])
+def test_rail_check_catches_firm_cell_on_odd_row(tmp_path, template, openroad, y):
+    figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, double_height_placements(template, y, "FIRM"))
+    check_placement_clean(figures, log)
+    with pytest.raises(RailMismatch, match="sits on rails VDD-VSS-VDD"):
+        check_double_rails(figures, template)
 
 
 def test_placement_check_sees_overlap(tmp_path, template, openroad):
@@ -688,9 +882,9 @@ def test_placement_check_sees_overlap(tmp_path, template, openroad):
 
 
 def test_placer_keeps_firm_double_height_cell(tmp_path, template, openroad):
-    placements = double_height_placements(15.12, "FIRM")
+    placements = double_height_placements(template, 15.12, "FIRM")
     figures, log = run_openroad(openroad, tmp_path, SITE_LEF, template, placements)
     check_placement_clean(figures, log)
-    check_double_rails(figures)
+    check_double_rails(figures, template)
     x, y, _, status = instance(figures, "double")
     assert (x, y, status) == (10080, 15120, "FIRM")

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from yokedrail import verilog  # noqa: E402
+from yokedrail import characterise, verilog  # noqa: E402
 
 TYPICAL = ROOT / "lib" / "yokedrail_tt_3p30V_25C.lib"
 INVERTER = ROOT / "verilog" / "yo_inv_x1.v"
@@ -309,3 +309,87 @@ def test_block_instance_without_its_power_pins_is_found(tmp_path):
     assert lint_block(netlist, []) == []
     complaints = lint_block(netlist, ["-DUSE_POWER_PINS"])
     assert any("PINMISSING" in line and "'VDD'" in line for line in complaints), complaints
+
+
+# SENSOR
+
+SENSOR_MODEL = ROOT / "verilog" / "yo_cscd.v"
+
+
+@pytest.fixture(scope="module")
+def sensor(tmp_path_factory):
+    """The committed description of yo_cscd, with an area that the tests do not read."""
+    lef = tmp_path_factory.mktemp("lef") / "yo_cscd.lef"
+    lef.write_text("MACRO yo_cscd\n  SIZE 60 BY 15.12 ;\nEND yo_cscd\n")
+    return characterise.load_cell(ROOT / "cells" / "yo_cscd" / "yo_cscd.toml", lef)
+
+
+def sensor_runs(sensor):
+    """Every move from every state that a run reaches, and a CLR pulse after DONE has risen with REQ held high."""
+    runs = [path + [characterise.flipped(sensor, vector, pin)]
+            for (vector, _), path in characterise.reached(sensor).items() for pin in sensor.inputs]
+    return runs + [[(0, 0), (1, 0), (1, 1), (1, 0)], [(0, 1), (1, 1), (1, 0)]]
+
+
+def described_done(sensor, run):
+    state = characterise.next_state(sensor, run[0], (None,) * len(sensor.nodes))
+    for vector in run[1:]:
+        state = characterise.next_state(sensor, vector, state)
+    return characterise.shown(sensor, run[-1], state)["DONE"]
+
+
+def test_sensor_model_follows_its_description_over_every_move(tmp_path, sensor):
+    runs = sensor_runs(sensor)
+    lines = ["`timescale 1ns/1ps", "module bench;"]
+    for k, run in enumerate(runs):
+        lines += [f"    reg req{k}, clr{k};", f"    wire done{k};",
+                  f"    yo_cscd dut{k} (.SENSE(), .REQ(req{k}), .CLR(clr{k}), .DONE(done{k}));"]
+    lines.append("    initial begin")
+    for step in range(max(map(len, runs))):
+        lines += [f"        req{k} = {run[step][0]}; clr{k} = {run[step][1]};" for k, run in enumerate(runs) if step < len(run)]
+        lines.append("        #10;")
+    lines += [f'        $display("DONE {k} %b", done{k});' for k in range(len(runs))]
+    lines += ["        $finish;", "    end", "endmodule", ""]
+    (tmp_path / "bench.v").write_text("\n".join(lines))
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(SENSOR_MODEL)],
+                   check=True)
+    text = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True).stdout
+    found = dict(re.findall(r"^DONE (\d+) (\S)$", text, re.M))
+    assert [found[str(k)] for k in range(len(runs))] == [str(described_done(sensor, run)) for run in runs], runs
+
+
+def test_sensor_model_is_unknown_after_power_up_with_req_high_and_clr_low(tmp_path):
+    bench = tmp_path / "bench.v"
+    bench.write_text("`timescale 1ns/1ps\nmodule bench;\n    reg REQ, CLR;\n    wire DONE;\n"
+                     "    yo_cscd dut (.SENSE(), .REQ(REQ), .CLR(CLR), .DONE(DONE));\n"
+                     '    initial begin\n        REQ = 1; CLR = 0; #10 $display("%b", DONE);\n'
+                     '        CLR = 1; #10 CLR = 0; #10 $display("%b", DONE);\n        $finish;\n    end\nendmodule\n')
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(bench), str(SENSOR_MODEL)], check=True)
+    text = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True).stdout
+    assert text.split()[:2] == ["x", "0"]
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["logic only", "with power pins"])
+def test_sensor_model_passes_lint_where_a_block_would_hold_it(defines):
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-SPECIFYIGN", "-Wno-DECLFILENAME", *defines,
+                           "--top-module", "yo_cscd", str(SENSOR_MODEL)], capture_output=True, text=True)
+    assert [line for line in done.stderr.splitlines() if line.startswith("%")] == []
+
+
+def test_sensor_specify_block_comes_from_its_liberty_arcs(tmp_path, sensor):
+    """The writer gives REQ both edges and CLR its falling edge alone, from a library of made-up tables."""
+    results = {}
+    for pin in sensor.inputs:
+        figures = []
+        for event in (event for event in characterise.events(sensor) if event.related == pin):
+            delay = 3.5 if event.switched[0][1] else 0.2 if pin == "REQ" else 0.15
+            grid = [[delay] * len(characterise.LOADS_PF) for _ in characterise.SLEWS_NS]
+            figures.append({"delay": {"DONE": grid}, "slew": {"DONE": grid}, "energy": grid, "leakage": {}})
+        results[pin] = (figures, {"rise": 0.005, "fall": 0.005})
+    corner = characterise.load_corners(ROOT / "signoff" / "yokedrail.limits.toml")[0]
+    lib = tmp_path / "sensor.lib"
+    lib.write_text(characterise.library_text(corner, [sensor], {"yo_cscd": results | {None: {"SENSE": 0.014}}}))
+    assert verilog.main([str(lib), str(tmp_path / "out"), str(SENSOR_MODEL)]) == 0
+    written = (tmp_path / "out" / SENSOR_MODEL.name).read_text()
+    assert printed(tmp_path / "out" / SENSOR_MODEL.name) == {("REQ", "DONE"): ("3.500", "0.200")}
+    assert {(related, pin): delay for related, pin, delay in SINGLE.findall(written)} == {("CLR", "DONE"): "0.150"}

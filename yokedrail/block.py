@@ -183,8 +183,7 @@ def block(def_path, gds_folder):
 # LIBRARY
 
 def row_cells(config):
-    """The library cells that the block's netlist must use: all but blocks, cells with no layout yet, and the
-    taps and fills the flow places."""
+    """The library cells that the block's netlist must use: all but blocks and the taps and fills the flow places."""
     path = Path(config)
     try:
         settings = tomllib.loads(path.read_text())
@@ -198,8 +197,7 @@ def row_cells(config):
         raise BlockError(f"{path}: no [library] cells list")
     entries = [cell for cell in settings.get("cell", []) if isinstance(cell, dict)]
     blocks = {cell.get("name") for cell in entries if cell.get("row", True) is False}
-    undrawn = {cell.get("name") for cell in entries if cell.get("layout", None) == ""}
-    return set(cells) - blocks - undrawn - FLOW_CELLS
+    return set(cells) - blocks - FLOW_CELLS
 
 
 def unused_cells(netlist, config):

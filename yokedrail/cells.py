@@ -48,6 +48,12 @@ def read(path):
             raise DescriptionError(f"{path}: the datasheet notes {sheet['notes']} are missing")
         if not all(isinstance(row, str) for row in sheet.get("bench", [])):
             raise DescriptionError(f"{path}: the datasheet's bench rows are not names")
+        figures = sheet.get("figures", {})
+        if not (isinstance(figures, dict) and all(isinstance(names, list) and names and all(isinstance(name, str) for name in names)
+                                                  for names in figures.values())):
+            raise DescriptionError(f"{path}: the datasheet's figures are not a table of benches, each with a list of figure names")
+        if figures and not sheet.get("bench"):
+            raise DescriptionError(f"{path}: the datasheet's figures are read in the run of its bench rows, but it has none")
     return data
 
 
@@ -67,7 +73,7 @@ def ports(data):
         if port in RAILS:
             found[port] = RAILS[port]
         elif port in currents:
-            found[port] = ("inout", "current")
+            found[port] = ("input" if currents[port] == "open" else "inout", "current")
         else:
             found[port] = ("output" if port in outputs else "input", "signal")
     return found
@@ -89,6 +95,8 @@ def datasheet_arguments(name, data):
         words += ["--notes", sheet["notes"]]
     if sheet.get("bench"):
         words += ["--bench", VALUES, *sheet["bench"]]
+    for bench, names in sheet.get("figures", {}).items():
+        words += ["--figure", bench, *names]
     return words
 
 

@@ -31,6 +31,10 @@ MAX_STEP_PS = 100
 # Gear with a tight charge tolerance matches a 5 ps fixed step within 0.1% at a tenth of the cost.
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 MINUTES = 10
+# A bias pin that is left open, as a current input whose cell sets its own operating point.
+OPEN = "open"
+# Far below the pole of such a pin, where its admittance is its conductance plus its capacitance.
+OPEN_HZ = 1e6
 
 
 class CharacteriseError(Exception):
@@ -136,16 +140,40 @@ def vectors(cell):
     return found
 
 
-def next_state(cell, vector, state):
-    """The stored levels after the inputs settle at vector; a node that neither sets nor resets holds, or stays None."""
-    levels = dict(zip(cell.inputs, vector))
+def names_in(function):
+    return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function))
+
+
+def one_round(cell, vector, state):
+    """Each node set, reset or held by the inputs and by the levels that the nodes hold before the round.
+    An unknown level (None) counts where both of its values would give different results."""
+    levels = dict(zip(cell.inputs, vector)) | dict(zip(cell.nodes, state))
     after = []
-    for (node, (set_text, reset_text)), held in zip(cell.nodes.items(), state):
-        sets, resets = evaluate(set_text, levels), evaluate(reset_text, levels)
-        if sets and resets:
-            raise CharacteriseError(f"{cell.name}: {node} is both set and reset at {vector_text(cell, vector)}")
-        after.append(1 if sets else 0 if resets else held)
+    for node, (set_text, reset_text) in cell.nodes.items():
+        read = names_in(f"{set_text} {reset_text}") | {node}
+        unknown = [name for name in cell.nodes if name in read and levels[name] is None]
+        outcomes = set()
+        for guess in itertools.product((0, 1), repeat=len(unknown)):
+            known = levels | dict(zip(unknown, guess))
+            sets, resets = evaluate(set_text, known), evaluate(reset_text, known)
+            if not (sets and resets):
+                outcomes.add(1 if sets else 0 if resets else known[node])
+        if not outcomes:
+            held = f" with {state_text(cell, state)}" if (read - {node}) & set(cell.nodes) else ""
+            raise CharacteriseError(f"{cell.name}: {node} is both set and reset at {vector_text(cell, vector)}{held}")
+        after.append(outcomes.pop() if len(outcomes) == 1 else None)
     return tuple(after)
+
+
+def next_state(cell, vector, state):
+    """The stored levels once the nodes settle at vector. A node that neither sets nor resets holds, or stays None."""
+    rounds = [tuple(state)]
+    while (after := one_round(cell, vector, rounds[-1])) != rounds[-1]:
+        if after in rounds:
+            raise CharacteriseError(f"{cell.name}: the state never settles at {vector_text(cell, vector)}, "
+                                    f"from {state_text(cell, state)}")
+        rounds.append(after)
+    return after
 
 
 def shown(cell, vector, state):
@@ -157,17 +185,44 @@ def vector_text(cell, vector):
     return " ".join(f"{pin}={level}" for pin, level in zip(cell.inputs, vector))
 
 
+def state_text(cell, state):
+    return " ".join(f"{node}={'x' if level is None else level}" for node, level in zip(cell.nodes, state))
+
+
 def flipped(cell, vector, pin):
     at = cell.inputs.index(pin)
     return vector[:at] + (1 - vector[at],) + vector[at + 1:]
 
 
+def flipped_state(state, at):
+    return state[:at] + (1 - state[at],) + state[at + 1:]
+
+
+def reached(cell):
+    """{(vector, state): the shortest run of vectors to it}, over single-pin moves from each vector that sets every node."""
+    allowed = set(vectors(cell))
+    unknown = (None,) * len(cell.nodes)
+    paths = {}
+    for start in sorted(allowed):
+        if None not in (stored := next_state(cell, start, unknown)):
+            paths.setdefault((start, stored), [start])
+    queue = collections.deque(paths)
+    while queue:
+        vector, state = queue.popleft()
+        for pin in cell.inputs:
+            moved = flipped(cell, vector, pin)
+            if moved in allowed and (step := (moved, next_state(cell, moved, state))) not in paths:
+                paths[step] = paths[vector, state] + [moved]
+                queue.append(step)
+    return paths
+
+
 def events(cell):
-    """Every single input edge from a stable state that switches an output."""
-    allowed, found = set(vectors(cell)), []
+    """Every single input edge from a stable state that some run of inputs reaches, and that switches an output."""
+    allowed, found, paths = set(vectors(cell)), [], reached(cell)
     for vector in sorted(allowed):
         for state in itertools.product((0, 1), repeat=len(cell.nodes)):
-            if next_state(cell, vector, state) != state:
+            if (vector, state) not in paths:
                 continue
             before = shown(cell, vector, state)
             for pin in cell.inputs:
@@ -199,26 +254,15 @@ def arcs(cell):
 
 def path_to(cell, vector, state):
     """The shortest run of single-pin moves from a vector that sets every node to the given stable state."""
-    allowed = set(vectors(cell))
-    unknown = (None,) * len(cell.nodes)
-    starts = [(start, next_state(cell, start, unknown)) for start in sorted(allowed)]
-    queue = collections.deque(((start, stored),) for start, stored in starts if None not in stored)
-    seen = {path[0] for path in queue}
-    while queue:
-        path = queue.popleft()
-        if path[-1] == (vector, state):
-            return [step[0] for step in path]
-        for pin in cell.inputs:
-            moved = flipped(cell, path[-1][0], pin)
-            if moved in allowed and (step := (moved, next_state(cell, moved, path[-1][1]))) not in seen:
-                seen.add(step)
-                queue.append(path + (step,))
-    raise CharacteriseError(f"{cell.name}: no run of inputs reaches {vector_text(cell, vector)} with state {state}")
+    path = reached(cell).get((vector, state))
+    if path is None:
+        raise CharacteriseError(f"{cell.name}: no run of inputs reaches {vector_text(cell, vector)} with state {state}")
+    return path
 
 
-KEYS = {"name": str, "ports": list, "characterised": bool, "pairs": list, "function": dict, "state": dict, "legal": str,
-        "bias": dict, "datasheet": dict}
-TOML_TYPES = {str: "a string", list: "an array", dict: "a table"}
+KEYS = {"name": str, "ports": list, "characterised": bool, "drawn": bool, "pairs": list, "function": dict, "state": dict,
+        "legal": str, "bias": dict, "datasheet": dict}
+TOML_TYPES = {str: "a string", list: "an array", dict: "a table", bool: "true or false"}
 
 
 def load_cell(path, layout_lef):
@@ -251,8 +295,8 @@ def load_cell(path, layout_lef):
             raise CharacteriseError(f"{path}: state {node} is not a table of a set and a reset string")
         nodes[node] = (entry["set"], entry["reset"])
     bias = data.get("bias", {})
-    if not all(isinstance(volts, (int, float)) and not isinstance(volts, bool) for volts in bias.values()):
-        raise CharacteriseError(f"{path}: a bias is not a number of volts")
+    if not all(volts == OPEN or isinstance(volts, (int, float)) and not isinstance(volts, bool) for volts in bias.values()):
+        raise CharacteriseError(f'{path}: a bias is not a number of volts or "{OPEN}"')
 
     # Names
     # SPICE reads names in any case as one, and the decks name nets after pins in lower case.
@@ -270,7 +314,10 @@ def load_cell(path, layout_lef):
     inputs = [port for port in ports if port not in outputs and port not in bias and port not in ("VDD", "VSS")]
     if not inputs:
         raise CharacteriseError(f"{path}: no port is an input")
-    bias = {port: float(volts) for port, volts in bias.items()}
+    for node, texts in nodes.items():
+        if stray := sorted(set().union(*map(names_in, texts)) - {*inputs, *nodes}):
+            raise CharacteriseError(f"{path}: state {node} reads {stray[0]}, which is neither an input nor a state node")
+    bias = {port: volts if volts == OPEN else float(volts) for port, volts in bias.items()}
     try:
         area = round(macro_area(layout_lef, name), 4)
     except ViewError as error:
@@ -377,14 +424,19 @@ def instance_lines(cell, corner, name, tag, load):
     nets |= {pin: f"{pin.lower()}{tag}" for pin in [*cell.outputs, *cell.bias]}
     nets |= {"VDD": f"vdd{tag}", "VSS": "0"}
     lines = [f"Vdd{tag} vdd{tag} 0 {corner.vdd}", f"X{tag} {' '.join(nets[port] for port in cell.ports)} {cell.name}"]
-    lines += [f"V{pin}{tag} {pin.lower()}{tag} 0 {volts}" for pin, volts in cell.bias.items()]
+    lines += [f"V{pin}{tag} {pin.lower()}{tag} 0 {volts}" for pin, volts in held_bias(cell).items()]
     lines += [f"C{pin}{tag} {pin.lower()}{tag} 0 {load}p" for pin in cell.outputs]
     return lines
 
 
+def held_bias(cell):
+    """{pin: volts} of the bias pins that a source holds; an open pin has none."""
+    return {pin: volts for pin, volts in cell.bias.items() if volts != OPEN}
+
+
 def sources(cell, corner):
     """{name suffix: volts} of the sources a copy draws power from."""
-    return {"dd": corner.vdd} | {pin: volts for pin, volts in cell.bias.items()}
+    return {"dd": corner.vdd} | held_bias(cell)
 
 
 def leakage_windows(path, edge_at):
@@ -395,69 +447,95 @@ def leakage_windows(path, edge_at):
     return windows
 
 
-def event_deck(cell, related, corner, netlist, models):
-    """One transient that drives every grid point of every event of one input pin, each through its own copy of the cell."""
+def deck_parts(cell, related):
+    """The runs of one input pin: (event, slew) for each event and input slew, and "cap" for its capacitance."""
+    return [*itertools.product(range(len(related_events(cell, related))), range(len(SLEWS_NS))), "cap"]
+
+
+def part_name(part):
+    return part if isinstance(part, str) else "_".join(map(str, part))
+
+
+def event_deck(cell, related, corner, netlist, models, part):
+    """One transient of one input pin: every load of one event and input slew, each through its own copy of the cell,
+    or the copy that measures the pin's capacitance. Each part of a pin has its edge at the same time."""
     vdd, found = corner.vdd, related_events(cell, related)
     paths = [path_to(cell, event.before, event.state) for event in found]
     edge_at = edge_time(paths)
     stop = edge_at + SETTLE_NS
-    lines = [f"* {cell.name} from {related} at {corner.name}", f".lib {models} mos_{corner.process}",
+    lines = [f"* {cell.name} from {related} at {corner.name}, part {part_name(part)}", f".lib {models} mos_{corner.process}",
              f".temp {corner.temp:g}", f".include {netlist}"]
     measures = []
-    for k, (event, path) in enumerate(zip(found, paths)):
+    if part == "cap":
+        # CAPACITANCE COPY
+        k = next((k for k, event in enumerate(found) if event.before[cell.inputs.index(related)] == 0), 0)
+        rising = found[k].before[cell.inputs.index(related)] == 0
+        lines += source_lines(cell, corner, "cap", paths[k], edge_at, related, CAPACITANCE_SLEW_NS, back=True)
+        lines += instance_lines(cell, corner, "cap", "cap", CAPACITANCE_LOAD_PF)
+        ramp = ramp_ns(CAPACITANCE_SLEW_NS)
+        for edge, at in zip(("r", "f") if rising else ("f", "r"), (edge_at, edge_at + SETTLE_NS)):
+            measures.append(f".meas tran charge_{edge} integ i(V{related}cap) from={at - ramp / 2:.6g}n to={at + ramp / 2:.6g}n")
+        stop += SETTLE_NS
+    else:
+        (k, s), slew = part, SLEWS_NS[part[1]]
+        event, path = found[k], paths[k]
         rising = event.before[cell.inputs.index(related)] == 0
-        for s, slew in enumerate(SLEWS_NS):
-            lines += source_lines(cell, corner, f"{k}_{s}", path, edge_at, related, slew)
-            start = edge_at - ramp_ns(slew) / 2 - 0.1
-            for l, load in enumerate(LOADS_PF):
-                tag = f"{k}_{s}_{l}"
-                lines += instance_lines(cell, corner, f"{k}_{s}", tag, load)
-                trig = (f"trig v({related.lower()}{k}_{s}) val={vdd * THRESHOLDS['delay']} "
-                        f"{'rise' if rising else 'fall'}=1 td={start:.6g}n")
-                for pin, level in event.switched:
-                    cross, out = ("rise" if level else "fall"), f"v({pin.lower()}{tag})"
-                    for name, share in (("delay", "delay"), ("lower", "slew_lower"), ("upper", "slew_upper")):
-                        measures.append(f".meas tran {name}_{pin}_{tag} {trig} targ {out} val={vdd * THRESHOLDS[share]} "
-                                        f"{cross}=1 td={start:.6g}n")
-                for source in sources(cell, corner):
-                    current = f"i(V{source}{tag})"
-                    measures.append(f".meas tran energy_{source}_{tag} integ {current} from={start:.6g}n to={stop - 0.5:.6g}n")
-                    if s == 0 and l == 0:
-                        for name, at in leakage_windows(path, edge_at).items():
-                            measures.append(f".meas tran {name}_{source}_{k} avg {current} from={at - 1:.6g}n to={at - 0.5:.6g}n")
-
-    # CAPACITANCE COPY
-    k = next((k for k, event in enumerate(found) if event.before[cell.inputs.index(related)] == 0), 0)
-    rising = found[k].before[cell.inputs.index(related)] == 0
-    lines += source_lines(cell, corner, "cap", paths[k], edge_at, related, CAPACITANCE_SLEW_NS, back=True)
-    lines += instance_lines(cell, corner, "cap", "cap", CAPACITANCE_LOAD_PF)
-    ramp = ramp_ns(CAPACITANCE_SLEW_NS)
-    for edge, at in zip(("r", "f") if rising else ("f", "r"), (edge_at, edge_at + SETTLE_NS)):
-        measures.append(f".meas tran charge_{edge} integ i(V{related}cap) from={at - ramp / 2:.6g}n to={at + ramp / 2:.6g}n")
-    stop += SETTLE_NS
+        lines += source_lines(cell, corner, f"{k}_{s}", path, edge_at, related, slew)
+        start = edge_at - ramp_ns(slew) / 2 - 0.1
+        for l, load in enumerate(LOADS_PF):
+            tag = f"{k}_{s}_{l}"
+            lines += instance_lines(cell, corner, f"{k}_{s}", tag, load)
+            trig = (f"trig v({related.lower()}{k}_{s}) val={vdd * THRESHOLDS['delay']} "
+                    f"{'rise' if rising else 'fall'}=1 td={start:.6g}n")
+            for pin, level in event.switched:
+                cross, out = ("rise" if level else "fall"), f"v({pin.lower()}{tag})"
+                for name, share in (("delay", "delay"), ("lower", "slew_lower"), ("upper", "slew_upper")):
+                    measures.append(f".meas tran {name}_{pin}_{tag} {trig} targ {out} val={vdd * THRESHOLDS[share]} "
+                                    f"{cross}=1 td={start:.6g}n")
+            for source in sources(cell, corner):
+                current = f"i(V{source}{tag})"
+                measures.append(f".meas tran energy_{source}_{tag} integ {current} from={start:.6g}n to={stop - 0.5:.6g}n")
+                if s == 0 and l == 0:
+                    for name, at in leakage_windows(path, edge_at).items():
+                        measures.append(f".meas tran {name}_{source}_{k} avg {current} from={at - 1:.6g}n to={at - 0.5:.6g}n")
     lines += [OPTIONS, f".tran {STEP_PS}p {stop:g}n 0 {MAX_STEP_PS}p"] + measures + [".end", ""]
     return "\n".join(lines)
 
 
 def bias_deck(cell, corner, netlist, models):
-    """Each bias pin swept over the supply and back with the cell idle, for its capacitance."""
-    vdd, path = corner.vdd, [vectors(cell)[0]]
+    """With the cell idle: each held bias pin swept over the supply and back, and each open pin's small-signal
+    admittance at the operating point that the cell gives it, for their capacitance."""
+    vdd, path, held = corner.vdd, [vectors(cell)[0]], held_bias(cell)
     lines = [f"* {cell.name} bias pins at {corner.name}", f".lib {models} mos_{corner.process}",
              f".temp {corner.temp:g}", f".include {netlist}"]
-    lines += source_lines(cell, corner, "idle", path, IDLE_NS)
-    nets = {pin: f"{pin.lower()}idle" for pin in cell.inputs} | {pin: f"{pin.lower()}out" for pin in cell.outputs}
-    nets |= {pin: pin.lower() for pin in cell.bias} | {"VDD": "vdd", "VSS": "0"}
-    lines += [f"Vdd vdd 0 {vdd}", f"X1 {' '.join(nets[port] for port in cell.ports)} {cell.name}"]
-    lines += [f"C{pin} {pin.lower()}out 0 {CAPACITANCE_LOAD_PF}p" for pin in cell.outputs]
-    ramp, measures = ramp_ns(SLEWS_NS[1]), []
-    for pin in cell.bias:
-        points = [(0, 0), (IDLE_NS - ramp / 2, 0), (IDLE_NS + ramp / 2, vdd),
-                  (IDLE_NS + SETTLE_NS - ramp / 2, vdd), (IDLE_NS + SETTLE_NS + ramp / 2, 0)]
-        lines.append(f"V{pin} {pin.lower()} 0 {pwl(points)}")
-        for edge, at in (("r", IDLE_NS), ("f", IDLE_NS + SETTLE_NS)):
-            measures.append(f".meas tran charge_{pin}_{edge} integ i(V{pin}) from={at - 0.5:.6g}n to={at + SETTLE_NS - 1:.6g}n")
-    lines += [OPTIONS, f".tran {STEP_PS}p {IDLE_NS + 2 * SETTLE_NS:g}n 0 {MAX_STEP_PS}p"] + measures + [".end", ""]
-    return "\n".join(lines)
+    if held:
+        lines += source_lines(cell, corner, "idle", path, IDLE_NS)
+        nets = {pin: f"{pin.lower()}idle" for pin in cell.inputs} | {pin: f"{pin.lower()}out" for pin in cell.outputs}
+        nets |= {pin: pin.lower() for pin in cell.bias} | {"VDD": "vdd", "VSS": "0"}
+        lines += [f"Vdd vdd 0 {vdd}", f"X1 {' '.join(nets[port] for port in cell.ports)} {cell.name}"]
+        lines += [f"C{pin} {pin.lower()}out 0 {CAPACITANCE_LOAD_PF}p" for pin in cell.outputs]
+        ramp, measures = ramp_ns(SLEWS_NS[1]), []
+        for pin in held:
+            points = [(0, 0), (IDLE_NS - ramp / 2, 0), (IDLE_NS + ramp / 2, vdd),
+                      (IDLE_NS + SETTLE_NS - ramp / 2, vdd), (IDLE_NS + SETTLE_NS + ramp / 2, 0)]
+            lines.append(f"V{pin} {pin.lower()} 0 {pwl(points)}")
+            for edge, at in (("r", IDLE_NS), ("f", IDLE_NS + SETTLE_NS)):
+                measures.append(f".meas tran charge_{pin}_{edge} integ i(V{pin}) from={at - 0.5:.6g}n to={at + SETTLE_NS - 1:.6g}n")
+        lines += [OPTIONS, f".tran {STEP_PS}p {IDLE_NS + 2 * SETTLE_NS:g}n 0 {MAX_STEP_PS}p"] + measures
+    if floating := [pin for pin in cell.bias if pin not in held]:
+        # OPEN COPIES
+        # A unit AC current into the pin gives its impedance. The source carries no DC current, so the pin stays where
+        # the cell holds it.
+        control = [f"ac lin 1 {OPEN_HZ:g} {OPEN_HZ:g}"]
+        for k, pin in enumerate(floating):
+            name = f"open{k}"
+            lines += source_lines(cell, corner, name, path, IDLE_NS)
+            lines += instance_lines(cell, corner, name, name, CAPACITANCE_LOAD_PF)
+            lines.append(f"I{pin}{name} 0 {pin.lower()}{name} dc 0 ac 1")
+            control += [f"let capacitance_{pin} = real(imag(1 / v({pin.lower()}{name})) / (2 * pi * frequency))",
+                        f"print capacitance_{pin}"]
+        lines += [OPTIONS] * (not held) + [".control", *control, ".endc"]
+    return "\n".join(lines + [".end", ""])
 
 
 # RUNS
@@ -501,7 +579,7 @@ def parse_measures(text, wanted):
 
 
 def wanted_measures(deck):
-    return re.findall(r"^\.meas tran (\S+)", deck, re.M)
+    return re.findall(r"^(?:\.meas tran|print) (\S+)", deck, re.M)
 
 
 # FIGURES
@@ -583,14 +661,25 @@ def leakage_states(cell, figures_by_pin):
 
 
 def bias_capacitance(cell, corner, values):
-    """{pin: pF} of each bias pin, the larger of its rise and fall charge over the supply."""
-    return {pin: max(abs(values[f"charge_{pin}_{edge}"]) for edge in ("r", "f")) / corner.vdd * 1e12 for pin in cell.bias}
+    """{pin: pF} of each bias pin: a held pin's larger rise or fall charge over the supply, and an open pin's
+    small-signal capacitance."""
+    found = {}
+    for pin, volts in cell.bias.items():
+        if volts != OPEN:
+            found[pin] = max(abs(values[f"charge_{pin}_{edge}"]) for edge in ("r", "f")) / corner.vdd * 1e12
+        elif (farads := values[f"capacitance_{pin}"]) > 0:
+            found[pin] = farads * 1e12
+        else:
+            raise CharacteriseError(f"{cell.name} {pin} at {corner.name}: an open pin's capacitance of {farads * 1e15:g} fF "
+                                    "is not positive")
+    return found
 
 
 @dataclasses.dataclass
 class Job:
     cell: Cell
     related: str
+    part: object
     corner: Corner
     netlist: Path
     folder: Path
@@ -602,12 +691,12 @@ def run_job(job):
     if job.related is None:
         deck = bias_deck(job.cell, job.corner, job.netlist.resolve(), models)
     else:
-        deck = event_deck(job.cell, job.related, job.corner, job.netlist.resolve(), models)
+        deck = event_deck(job.cell, job.related, job.corner, job.netlist.resolve(), models, job.part)
     text, seconds = run_deck(job.folder, deck, job.kit_root)
     values = parse_measures(text, wanted_measures(deck))
     if job.related is None:
         return bias_capacitance(job.cell, job.corner, values), seconds
-    return event_figures(job.cell, job.related, job.corner, values), seconds
+    return values, seconds
 
 
 # LIBERTY
@@ -628,15 +717,28 @@ def when_text(cell, vector):
     return " & ".join(pin if level else f"!{pin}" for pin, level in zip(cell.inputs, vector))
 
 
+def next_words(cell, vector, state):
+    """The next-state words of a statetable row: H or L where the settled nodes set or reset, N where a node holds."""
+    after = next_state(cell, vector, state)
+    levels = dict(zip(cell.inputs, vector)) | dict(zip(cell.nodes, after))
+    words = []
+    for (set_text, reset_text), was, now in zip(cell.nodes.values(), state, after):
+        forced = evaluate(set_text, levels) or evaluate(reset_text, levels)
+        words.append("N" if now == was and not forced else "H" if now else "L")
+    return tuple(words)
+
+
 def statetable_text(cell):
-    """A statetable group of the cell's nodes, one row for each allowed input vector."""
-    rows = []
+    """A statetable group of the cell's nodes. Each allowed input vector gets one row, or one for each level of the
+    nodes that its next state reads, so that a single look-up gives the settled state."""
+    rows, count = [], len(cell.nodes)
     for vector in vectors(cell):
-        after = next_state(cell, vector, (None,) * len(cell.nodes))
-        words = " ".join("H" if level else "L" for level in vector)
-        held = " ".join("-" for _ in cell.nodes)
-        stored = " ".join("N" if level is None else "H" if level else "L" for level in after)
-        rows.append(f"{words} : {held} : {stored}")
+        words = {state: next_words(cell, vector, state) for state in itertools.product((0, 1), repeat=count)}
+        read = [at for at in range(count) if any(words[state] != words[flipped_state(state, at)] for state in words)]
+        levels = " ".join("H" if level else "L" for level in vector)
+        for state in (state for state in words if not any(state[at] for at in range(count) if at not in read)):
+            held = " ".join(("H" if state[at] else "L") if at in read else "-" for at in range(count))
+            rows.append(f"{levels} : {held} : {' '.join(words[state])}")
     lines = [f'    statetable ("{" ".join(cell.inputs)}", "{" ".join(cell.nodes)}") {{', '      table : "\\']
     lines += [f"        {row}" + (", \\" if at < len(rows) - 1 else '";') for at, row in enumerate(rows)]
     return lines + ["    }"]
@@ -686,7 +788,11 @@ def cell_text(cell, results):
                   '      related_ground_pin : "VSS";', f"      capacitance : {(caps['rise'] + caps['fall']) / 2:.5g};",
                   f"      rise_capacitance : {caps['rise']:.5g};", f"      fall_capacitance : {caps['fall']:.5g};", "    }"]
     for pin, farads in results.get(None, {}).items():
-        lines += [f"    pin ({pin}) {{", "      direction : inout;", f"      capacitance : {farads:.5g};", "    }"]
+        if cell.bias[pin] == OPEN:
+            lines += [f"    pin ({pin}) {{", "      direction : input;", '      related_power_pin : "VDD";',
+                      '      related_ground_pin : "VSS";', f"      capacitance : {farads:.5g};", "    }"]
+        else:
+            lines += [f"    pin ({pin}) {{", "      direction : inout;", f"      capacitance : {farads:.5g};", "    }"]
     found = arcs(cell)
     for pin, function in cell.outputs.items():
         stored = [node for node in cell.nodes if re.search(rf"\b{node}\b", function)]
@@ -721,9 +827,12 @@ def characterise(cell_names, corners, extracted, lef_folder, description_folder,
     if workers < 1:
         raise CharacteriseError(f"--workers is {workers}; give at least 1")
     cells = [load_cell(Path(description_folder) / name / f"{name}.toml", Path(lef_folder) / f"{name}.lef") for name in cell_names]
-    jobs = [Job(cell, related, corner, Path(extracted) / f"{cell.name}.spice",
-                Path(run_folder) / cell.name / corner.name / (related or "bias"), Path(kit_root))
-            for corner in corners for cell in cells for related in [*cell.inputs, *([None] if cell.bias else [])]]
+    parts = [(cell, related, part) for cell in cells for related in cell.inputs for part in deck_parts(cell, related)]
+    parts += [(cell, None, None) for cell in cells if cell.bias]
+    jobs = [Job(cell, related, part, corner, Path(extracted) / f"{cell.name}.spice",
+                Path(run_folder) / cell.name / corner.name / (related or "bias") / ("" if part is None else part_name(part)),
+                Path(kit_root))
+            for corner in corners for cell, related, part in parts]
     for job in jobs:
         if not job.netlist.is_file():
             raise CharacteriseError(f"{job.netlist} is missing; run signoff extract first")
@@ -731,10 +840,15 @@ def characterise(cell_names, corners, extracted, lef_folder, description_folder,
         raise CharacteriseError(f"{kit_root} holds no ngspice set-up; is PDK_ROOT right?")
     with ProcessPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(run_job, jobs))
-    results, cost = {}, {}
+    results, measured, cost = {}, {}, {}
     for job, (result, seconds) in zip(jobs, outcomes):
-        results.setdefault(job.corner.name, {}).setdefault(job.cell.name, {})[job.related] = result
         cost[job.cell.name, job.corner.name] = cost.get((job.cell.name, job.corner.name), 0) + seconds
+        if job.related is None:
+            results.setdefault(job.corner.name, {}).setdefault(job.cell.name, {})[None] = result
+        else:
+            measured.setdefault((job.corner.name, job.cell.name, job.related), (job, {}))[1].update(result)
+    for (corner, name, related), (job, values) in measured.items():
+        results.setdefault(corner, {}).setdefault(name, {})[related] = event_figures(job.cell, related, job.corner, values)
     texts = {corner.name: library_text(corner, cells, results[corner.name]) for corner in corners}
     Path(lib_folder).mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():

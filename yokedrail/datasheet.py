@@ -26,6 +26,9 @@ EDGES = ("rise", "fall")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"layout": "the extracted layout", "schematic": "the schematic", "configured": "the configured netlists"}
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+PRINTED = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+WINDOW = re.compile(r"(\s+\w+\s*=\s*\S+)*\s*")
 
 
 class DatasheetError(Exception):
@@ -37,6 +40,19 @@ class StateTable:
     """A statetable of one node. rows: (input levels of L, H or -, next state of L, H or N)."""
     inputs: list
     node: str
+    rows: list
+
+    @property
+    def nodes(self):
+        return [self.node]
+
+
+@dataclasses.dataclass
+class NodeTable:
+    """A statetable of several nodes, or one whose rows read the present state, kept row by row as the Liberty gives it.
+    rows: (input levels and present states of L, H or -, next states of L, H or N)."""
+    inputs: list
+    nodes: list
     rows: list
 
 
@@ -170,25 +186,26 @@ def read_liberty(path):
 
 
 def read_statetable(cell, where):
-    """The cell's statetable, or None. Its next state may hold (N) but may not depend on the present one."""
+    """The cell's statetable, or None. A one-node table whose next state does not depend on the present one is a StateTable."""
     groups = cell.get_groups("statetable")
     if not groups:
         return None
     if len(groups) > 1:
         raise DatasheetError(f"{where}: {len(groups)} statetables; the datasheet reads one")
     inputs, nodes = (plain(argument).split() for argument in groups[0].args)
-    if len(nodes) != 1:
-        raise DatasheetError(f"{where}: a statetable of {len(nodes)} nodes; the datasheet reads one")
     text = re.sub(r"\\\s*\n", " ", plain(required(groups[0], "table", f"{where} statetable")))
     rows = []
     for line in text.split(","):
         fields = [field.split() for field in line.split(":")]
-        if len(fields) != 3 or len(fields[0]) != len(inputs) or fields[1] != ["-"] or len(fields[2]) != 1:
+        if len(fields) != 3 or [len(field) for field in fields] != [len(inputs), len(nodes), len(nodes)]:
             raise DatasheetError(f"{where}: cannot read the statetable row '{line.strip()}'")
-        if not set(fields[0]) <= {"L", "H", "-"} or fields[2][0] not in ("L", "H", "N"):
+        if not set(fields[0] + fields[1]) <= {"L", "H", "-"} or not set(fields[2]) <= {"L", "H", "N"}:
             raise DatasheetError(f"{where}: the statetable row '{line.strip()}' has a level other than L, H, - or N")
-        rows.append((tuple(fields[0]), fields[2][0]))
-    table = StateTable(inputs, nodes[0], rows)
+        rows.append((tuple(fields[0] + fields[1]), tuple(fields[2])))
+    if len(nodes) == 1 and all(levels[-1] == "-" for levels, _ in rows):
+        table = StateTable(inputs, nodes[0], [(levels[:-1], after[0]) for levels, after in rows])
+    else:
+        table = NodeTable(inputs, nodes, rows)
     try:
         table_states(table)
     except DatasheetError as error:
@@ -204,7 +221,7 @@ def output_function(pin, statetable, where):
     if function is None:
         raise DatasheetError(f"{where}: no function or state_function")
     node = plain(required(pin, "internal_node", where))
-    if statetable is None or node != statetable.node:
+    if statetable is None or node not in statetable.nodes:
         raise DatasheetError(f"{where}: internal_node {node} is not the node of a statetable")
     return plain(function)
 
@@ -281,8 +298,8 @@ def cell_figures(path, name, area=None):
 # BENCHES
 
 def spec_entries(config):
-    """{row name: [[spec]] entry} and the bench names of a signoff configuration and the files it includes."""
-    rows, benches, pending, seen = {}, set(), [Path(config)], set()
+    """{row name: [[spec]] entry} and {bench name: [[bench]] entry} of a signoff configuration and the files it includes."""
+    rows, benches, pending, seen = {}, {}, [Path(config)], set()
     while pending:
         path = pending.pop()
         if path.resolve() in seen:
@@ -297,24 +314,15 @@ def spec_entries(config):
         included = settings.get("include", [])
         pending += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
         rows |= {entry["name"]: entry for entry in settings.get("spec", []) if "name" in entry}
-        benches |= {entry["name"] for entry in settings.get("bench", []) if "name" in entry}
+        benches |= {entry["name"]: entry for entry in settings.get("bench", []) if "name" in entry}
     return rows, benches
 
 
 def read_values(path):
     """Lines of the spec values table that signoff sim and signoff run write, as dictionaries."""
-    # Read the line breaks as written, so that a file cut between CR and LF counts as cut.
-    try:
-        with open(path, newline="") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise DatasheetError(f"{path}: not text") from None
+    text = read_log(path)
     if not text:
         raise DatasheetError(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise DatasheetError(f"{path}: cut short, as its last line has no line break")
     lines = list(csv.reader(text.splitlines()))
     if lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: not signoff's spec values table, whose header is {','.join(VALUES_HEADER)}")
@@ -363,6 +371,64 @@ def bench_figures(path, names, config):
             values[corner] = at[0]
         figures.append(BenchFigure(row=name, unit=mine[0]["unit"], about=str(entry.get("about", "")), bench=bench,
                                    source=path, netlists=list(dict.fromkeys(line["netlist"] for line in mine)), values=values))
+    return figures
+
+
+def read_log(path):
+    """A text file of signoff's, whose last line must end. Read the line breaks as written, so that a file cut
+    between CR and LF counts as cut."""
+    try:
+        with open(path, newline="") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise DatasheetError(f"{path}: not text") from None
+    if text and not text.endswith("\n"):
+        raise DatasheetError(f"{path}: cut short, as its last line has no line break")
+    return text
+
+
+def printed_values(path, name):
+    """The values of the lines 'name = number' in one log, with the window that ngspice prints after a measure."""
+    found = []
+    for number, line in enumerate(read_log(path).splitlines(), start=1):
+        match = PRINTED.fullmatch(line)
+        if not match or match[1].lower() != name.lower():
+            continue
+        value = float(match[2]) if NUMBER.fullmatch(match[2]) else math.nan
+        if not math.isfinite(value) or not WINDOW.fullmatch(match[3]):
+            raise DatasheetError(f"{path}: line {number} '{line.strip()}' gives {name}, but not as one finite number")
+        found.append(value)
+    return found
+
+
+def printed_figures(path, bench, names, config):
+    """Figures that one bench printed at each of our corners in the run of the spec values table at path,
+    each printed once a corner, as BenchFigure rows named BENCH.NAME."""
+    path = Path(path)
+    entries, benches = spec_entries(config)
+    if bench not in benches:
+        raise DatasheetError(f"{config}: no [[bench]] {bench}")
+    mine = {row for row, entry in entries.items() if str(entry.get("figure", "")).split(".")[0] == bench}
+    netlists = list(dict.fromkeys(line["netlist"] for line in read_values(path) if line["row"] in mine))
+    if not netlists:
+        raise DatasheetError(f"{path}: no row of bench {bench}, so the netlist of its figures cannot be named")
+    # signoff reads the figures of a deck from run.log, of a command from command.log, and of a post script from post.log.
+    logs = ["command.log" if "command" in benches[bench] else "run.log"] + ["post.log"] * ("post" in benches[bench])
+    figures = []
+    for name in names:
+        values = {}
+        for corner in OUR_CORNERS:
+            folder = path.parent / bench / corner
+            printed = [(log, value) for log in logs for value in printed_values(folder / log, name)]
+            if len(printed) != 1:
+                where = f" ({', '.join(dict.fromkeys(log for log, _ in printed))})" if printed else ""
+                raise DatasheetError(f"{folder}: bench {bench} printed {name} {len(printed)} times{where} "
+                                     f"in {' and '.join(logs)}, where the datasheet needs it once")
+            values[corner] = printed[0][1]
+        figures.append(BenchFigure(row=f"{bench}.{name}", unit="", about="", bench=bench, source=path.parent / bench,
+                                   netlists=netlists, values=values))
     return figures
 
 
@@ -448,7 +514,8 @@ def rail_pairs(inputs):
 
 
 def table_states(table):
-    """{input levels: next state} with each - of the statetable spelled out as L and H."""
+    """{input levels: next state} with each - of the statetable spelled out as L and H. The input levels of a NodeTable
+    end with the present states, and its next state is one level for each node."""
     states = {}
     for levels, after in table.rows:
         for spelled in itertools.product(*[("L", "H") if level == "-" else (level,) for level in levels]):
@@ -503,6 +570,33 @@ def state_section(cell, figures):
              "The table below gives its next value in each input state that the statetable lists. "
              + " ".join(state_words(table, outputs)), ""]
     return lines + grid_table([table.inputs + [table.node]], body, set()) + [""]
+
+
+def node_section(cell, figures):
+    """The rows of a NodeTable as the Liberty gives them, and the node that each output follows."""
+    table = figures.statetable
+    shown_levels = {"L": "0", "H": "1", "-": "any", "N": "holds"}
+    read = {}
+    for pin, function in figures.functions.items():
+        for node in table.nodes:
+            if re.search(rf"\b{re.escape(node)}\b", function):
+                read.setdefault(node, []).append(f"{pin} follows {node}" if function.strip() == node else f"{pin} is ``{function}``")
+    said = [text for node in table.nodes for text in read.get(node, [])]
+    idle = [node for node in table.nodes if node not in read]
+    if idle:
+        said.append(f"{listed(idle)} {'drive' if len(idle) > 1 else 'drives'} no output")
+    states = table_states(table)
+    every = 2 ** (len(table.inputs) + len(table.nodes))
+    cover = ("The rows cover every state of the inputs and nodes." if len(states) == every
+             else f"The rows cover {len(states)} of the {every} states of the inputs and nodes.")
+    nodes = f"{listed(table.nodes)} are the nodes" if len(table.nodes) > 1 else f"{table.nodes[0]} is the node"
+    lines = ["State", "-----", "",
+             f"{nodes} of the statetable of {cell}. {listed(said)}. "
+             "Each row below is one row of the statetable, with the inputs, the present state of each node and its next state. "
+             f"A level of any is one that the row does not read, and holds marks a node that keeps its present state. {cover}", ""]
+    header = [table.inputs + table.nodes + [f"next {node}" for node in table.nodes]]
+    body = [[shown_levels[level] for level in levels + after] for levels, after in table.rows]
+    return lines + grid_table(header, body, set()) + [""]
 
 
 # ARCS
@@ -646,7 +740,9 @@ def datasheet(cell, kit_cell, ours, kit, lef, kit_root, benches=(), notes_file=N
                      f"on {listed(NETLISTS[netlist] for netlist in figure.netlists)}.")
     lines.append("")
     lines += arc_section(cell, ours)
-    if first.statetable:
+    if isinstance(first.statetable, NodeTable):
+        lines += node_section(cell, first)
+    elif first.statetable:
         lines += state_section(cell, first)
     if notes_file:
         lines.append(read_notes(notes_file))
@@ -665,12 +761,21 @@ def read_notes(path):
 
 # COMMAND LINE
 
-def generate(cell, kit_cell, lib_folder, lef_folder, kit_folder, kit_root, benches=(), config=CONFIG, notes_file=None):
-    """benches: (values.csv, [row, ...]) pairs; config: the signoff configuration whose [[spec]] rows name their benches."""
+def generate(cell, kit_cell, lib_folder, lef_folder, kit_folder, kit_root, benches=(), config=CONFIG, notes_file=None, printed=()):
+    """benches: (values.csv, [row, ...]) pairs; config: the signoff configuration whose [[spec]] rows name their benches;
+    printed: (bench, [figure, ...]) pairs, read in the run of the values.csv of benches."""
     figures = [figure for path, names in benches for figure in bench_figures(path, names, config)]
     rows = [figure.row for figure in figures]
     if twice := sorted({row for row in rows if rows.count(row) > 1}):
         raise DatasheetError(f"--bench names the row {listed(twice)} more than once")
+    if printed:
+        runs = list(dict.fromkeys(Path(path).resolve().parent for path, _ in benches))
+        if len(runs) != 1:
+            raise DatasheetError(f"--figure reads the run of the values.csv of --bench, but --bench names {len(runs)} of them")
+        wanted = [f"{bench}.{name}".lower() for bench, names in printed for name in names]
+        if twice := sorted({name for name in wanted if wanted.count(name) > 1}):
+            raise DatasheetError(f"--figure names {listed(twice)} more than once")
+        figures += [figure for bench, names in printed for figure in printed_figures(benches[0][0], bench, names, config)]
     lef = Path(lef_folder) / f"{cell}.lef"
     try:
         area = macro_area(lef, cell)
@@ -692,15 +797,21 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", nargs="+", default=[], metavar=("CSV", "ROW"),
                         help="a spec/values.csv that signoff sim or signoff run wrote, then one or more of its rows; "
                              "repeatable, after the positional arguments")
+    parser.add_argument("--figure", action="append", nargs="+", default=[], metavar=("BENCH", "NAME"),
+                        help="a bench of the run of --bench, then one or more figures that it prints once at each corner "
+                             "in its log or its post script's; repeatable")
     parser.add_argument("--config", default=CONFIG, help="signoff configuration whose [[spec]] rows name their benches")
     parser.add_argument("--notes", help="a file of reStructuredText that ends the datasheet")
     args = parser.parse_args(argv)
     if any(len(words) < 2 for words in args.bench):
         parser.error("--bench takes a values.csv and at least one of its rows")
+    if any(len(words) < 2 for words in args.figure):
+        parser.error("--figure takes a bench and at least one of its figures")
     try:
         kit_library = args.kit or root() / KIT_LIBRARY
         text = generate(args.cell, args.kit_cell, args.lib, args.lef, kit_library, pdk_root(),
-                        [(words[0], words[1:]) for words in args.bench], args.config, args.notes)
+                        [(words[0], words[1:]) for words in args.bench], args.config, args.notes,
+                        [(words[0], words[1:]) for words in args.figure])
     except (DatasheetError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-// Four chains of eight inverters, one CVSL AND and one C-element with clear between block pins.
+// Four chains of eight inverters, one CVSL AND, one C-element with clear and the current sensor on the AND's supply current.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -7,7 +7,7 @@ module rows (
 `ifdef USE_POWER_PINS
     VDD, VSS,
 `endif
-    a_in, a_out, b_in, b_out, c_in, c_out, d_in, d_out, x_in, y_in, z_out, zb_out, idd, clear, q_out);
+    a_in, a_out, b_in, b_out, c_in, c_out, d_in, d_out, x_in, y_in, z_out, zb_out, idd, clear, q_out, req, done);
 `ifdef USE_POWER_PINS
     inout  VDD;
     inout  VSS;
@@ -27,6 +27,8 @@ module rows (
     inout  idd;
     input  clear;
     output q_out;
+    input  req;
+    output done;
 
     wire a1, a2, a3, a4, a5, a6, a7;
     yo_inv_x1 a_inv0 (.A(a_in), .Y(a1)
@@ -213,6 +215,11 @@ module rows (
 `endif
     );
     yo_c2r join_gate (.A(z_out), .B(a_out), .CLR(clear), .Q(q_out)
+`ifdef USE_POWER_PINS
+        , .VDD(VDD), .VSS(VSS)
+`endif
+    );
+    yo_cscd sensor (.SENSE(idd), .REQ(req), .CLR(clear), .DONE(done)
 `ifdef USE_POWER_PINS
         , .VDD(VDD), .VSS(VSS)
 `endif

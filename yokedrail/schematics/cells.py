@@ -123,8 +123,8 @@ NARROW_N = IhpMosHvParams(w=0.3 * µ, l=0.45 * µ)
 BUSY_P = IhpMosHvParams(w=2.0 * µ, l=0.45 * µ)
 BUSY_N = IhpMosHvParams(w=1.0 * µ, l=0.45 * µ)
 BIAS_STACK = 8
-PULSE_STAGES = 10
-HOLD_STAGES = 5
+PULSE_STAGES = 6
+HOLD_STAGES = 3
 
 
 class Sensor:

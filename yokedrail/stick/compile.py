@@ -23,6 +23,7 @@ LAYERS = {
     "boundary": "prBoundary.boundary",
 }
 SUPPLIES = ("VDD", "VSS")
+RAIL_OF = {"nmos": "VSS", "pmos": "VDD"}
 
 
 def kit_layers(kit):
@@ -129,7 +130,7 @@ class Drawn:
                 + [right - r["Cnt_c"] - r["Cnt_a"] // 2]
             for net, x, wanted in zip(row.nets[::2], centres, contacted):
                 if wanted:
-                    self.diffusion_contacts(net, x, row.bottom, top, row.line)
+                    self.diffusion_contacts(net, row.kind, x, row.bottom, top, row.line)
             for column in columns:
                 spans[column.name] += [row.bottom - r["Gat_c"], top + r["Gat_c"]]
         polys = []
@@ -154,13 +155,14 @@ class Drawn:
         start -= start % self.template.grid
         return [start + n * step for n in range(count)]
 
-    def diffusion_contacts(self, net, x, bottom, top, line):
+    def diffusion_contacts(self, net, kind, x, bottom, top, line):
         r, half = self.rules, self.rules["Cnt_a"] // 2
         ys = self.contact_stack(bottom + r["Cnt_c"], top - r["Cnt_c"])
         for y in ys:
             self.add("cont", db.Box(x - half, y - half, x + half, y + half))
         low, high = ys[0] - half - r["M1_c1"], ys[-1] + half + r["M1_c1"]
-        if net in SUPPLIES:
+        # A bar to a rail across the other kind's band would cut every wire between the rows, so the cell wires it.
+        if net == RAIL_OF[kind]:
             rail = min((y for name, y in self.rails() if name == net), key=lambda y: abs(y - (low + high) // 2))
             low, high = min(low, rail), max(high, rail)
         w = self.template.wire_width // 2
@@ -278,9 +280,22 @@ class Drawn:
                     self.fail(max(line, earlier), f"{layer} of nets {net} and {other} touch near "
                                                   f"({touch.left / 1000}, {touch.bottom / 1000}): a short")
 
-    def place_pins(self):
+    def pin_spans(self):
+        """(low, high) y of the pin tracks of each row, the upper row's mirrored."""
         t = self.template
         low, high = (t.metal1_y(track) for track in t.pin_tracks)
+        return [(low, high)] if self.stick.height == 1 else [(low, high), (2 * t.height - high, 2 * t.height - low)]
+
+    def pin_tracks_text(self):
+        t = self.template
+        first, last = t.pin_tracks
+        if self.stick.height == 1:
+            return f"Metal1 tracks {first} to {last}"
+        top = 2 * t.height // t.metal1_pitch
+        return f"Metal1 tracks {first} to {last} or {top - last} to {top - first}"
+
+    def place_pins(self):
+        t = self.template
         for pin in self.stick.pins:
             if pin.net in SUPPLIES:
                 self.fail(pin.line, f"{pin.net} is a rail and needs no pin statement")
@@ -290,16 +305,26 @@ class Drawn:
             if metal is None:
                 self.fail(pin.line, f"pin {pin.net} names a net with no Metal1 in the cell")
             on_track = (pin.x - t.metal2_offset) % t.metal2_pitch == 0 and (pin.y - t.metal1_offset) % t.metal1_pitch == 0
-            if not on_track or not low <= pin.y <= high:
+            if not on_track or not any(low <= pin.y <= high for low, high in self.pin_spans()):
                 self.fail(pin.line, f"pin {pin.net} at ({pin.x / 1000}, {pin.y / 1000}) is not a Metal2 track crossing "
-                                    f"on Metal1 tracks {t.pin_tracks[0]} to {t.pin_tracks[1]}")
+                                    f"on {self.pin_tracks_text()}")
             if not metal.merged().interacting(db.Region(db.Box(pin.x - 1, pin.y - 1, pin.x + 1, pin.y + 1))).is_empty():
                 self.pins[pin.net] = pin
                 self.labels.append(("metal1_text", pin.net, pin.x, pin.y))
             else:
                 self.fail(pin.line, f"pin {pin.net} at ({pin.x / 1000}, {pin.y / 1000}) is not on the net's Metal1")
+        for label in self.stick.labels:
+            if label.net in SUPPLIES or label.net in self.pins:
+                self.fail(label.line, f"{label.net} is a rail or a pin and is labelled already")
+            if any(entry[1] == label.net for entry in self.labels):
+                self.fail(label.line, f"{label.net} is labelled twice")
+            metal = self.nets["metal1"].get(label.net, db.Region())
+            if metal.merged().interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))).is_empty():
+                self.fail(label.line, f"label {label.net} at ({label.x / 1000}, {label.y / 1000}) is not on the net's Metal1")
+            self.labels.append(("metal1_text", label.net, label.x, label.y))
+        # Label each rail, since the two VSS rails of a double-height cell meet only in the row above.
         for net, y in self.rails():
-            if not any(label[1] == net for label in self.labels):
+            if not any(label[1] == net and label[3] == y for label in self.labels):
                 self.labels.append(("metal1_text", net, self.width // 2, y))
 
     def check_device_nets(self):
@@ -308,7 +333,7 @@ class Drawn:
         for row in self.stick.rows:
             used.update(row.nets[::2])
             used.update(self.stick.column(name).gate for name in row.nets[1::2])
-        wiring = [(item.line, item.net) for item in self.stick.wires + self.stick.vias + self.stick.pins]
+        wiring = [(item.line, item.net) for item in self.stick.wires + self.stick.vias + self.stick.pins + self.stick.labels]
         wiring += [(column.line, column.gate) for column in self.stick.columns]
         for line, net in sorted(wiring):
             if net not in used:

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from .compile import SUPPLIES
 
-LAYER_NAMES = {"metal1": "Metal1", "metal2": "Metal2"}
+LAYER_NAMES = {"metal1": "Metal1", "via1": "Via1", "metal2": "Metal2"}
 
 
 def um(value):
@@ -43,11 +43,13 @@ def macro(drawn, generator):
         if net in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT"] + port_lines(drawn, net) + ["    END", f"  END {net}"]
-    hidden = {layer: db.Region() for layer in ("metal1", "metal2")}
-    for layer in hidden:
+    hidden = {layer: db.Region() for layer in ("metal1", "via1", "metal2")}
+    for layer in ("metal1", "metal2"):
         for net, region in drawn.nets[layer].items():
             if net not in drawn.pins and net not in SUPPLIES:
                 hidden[layer] += region
+    # Every cut goes under OBS, so that the router keeps its own Via1 at V1.b from ours.
+    hidden["via1"] += drawn.shapes["via1"]
     if any(not region.is_empty() for region in hidden.values()):
         lines.append("  OBS")
         for layer, region in hidden.items():

@@ -58,6 +58,14 @@ class Pin:
 
 
 @dataclasses.dataclass
+class Label:
+    net: str
+    x: int
+    y: int
+    line: int
+
+
+@dataclasses.dataclass
 class Tie:
     net: str
     line: int
@@ -76,6 +84,7 @@ class Stick:
     vias: list = dataclasses.field(default_factory=list)
     pins: list = dataclasses.field(default_factory=list)
     ties: list = dataclasses.field(default_factory=list)
+    labels: list = dataclasses.field(default_factory=list)
 
     def column(self, name):
         return next((column for column in self.columns if column.name == name), None)
@@ -263,10 +272,17 @@ def pin(reader, stick, words):
     stick.pins.append(Pin(reader.net(words[0]), words[1], x, y, reader.line))
 
 
+def label(reader, stick, words):
+    if len(words) != 2:
+        reader.fail("expected 'label NET X,Y'")
+    x, y = reader.point(words[1])
+    stick.labels.append(Label(reader.net(words[0]), x, y, reader.line))
+
+
 def tie(reader, stick, words):
     if len(words) != 1 or words[0] not in ("VDD", "VSS"):
         reader.fail("expected 'tie VDD' or 'tie VSS'")
     stick.ties.append(Tie(words[0], reader.line))
 
 
-STATEMENTS = {"cell": cell, "row": row, "column": column, "wire": wire, "wire2": wire2, "via1": via1, "pin": pin, "tie": tie}
+STATEMENTS = {"cell": cell, "row": row, "column": column, "wire": wire, "wire2": wire2, "via1": via1, "pin": pin, "label": label, "tie": tie}

@@ -1,8 +1,11 @@
 [[bench]]
 name = "probe_level"
+deck = "benches/probe_level.sp"
 
 [[bench]]
 name = "probe_sense"
+deck = "benches/probe_sense.sp"
+post = "python3 benches/probe_sense.py $SIGNOFF_DIR/sense.txt"
 
 [[spec]]
 name = "probe_swing"

@@ -1,0 +1,8 @@
+name = "figures_empty"
+ports = ["VDD", "VSS"]
+characterised = false
+
+[datasheet]
+kit = "sg13g2_inv_1"
+bench = ["probe_swing"]
+figures = { probe_level = [] }

@@ -16,9 +16,9 @@ yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing 
 | `make views` | copies freshly built views over the committed ones after a change to their sources, and writes the characterisation cost |
 | `make datasheets` | writes the datasheets from the committed views and the bench figures of the last whole signoff run |
 
-The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml. A cell described with `drawn = false`, as yo_cscd is until its layout is drawn, has its schematic only.
+The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml. A cell described with `drawn = false` has its schematic only. After a change to the sensor's devices, run `.venv/bin/python cells/yo_cscd/yo_cscd.py`, which writes the sensor's stick file; a test checks that the committed file is its output.
 
-`make block` takes its floorplan from three variables, named and meant as in the OpenROAD flow scripts and given like `make block CORE_UTILIZATION=65`. Their defaults give the block its three rows of 80 sites.
+`make block` takes its floorplan from three variables, named and meant as in the OpenROAD flow scripts and given like `make block CORE_UTILIZATION=50`. Their defaults give the block its five rows of 140 sites. The sensor yo_cscd spans most of that width, so a higher utilisation or aspect ratio than the defaults leaves too little room beside it, and the flow stops in initialize_floorplan or global placement.
 
 | variable | default | what it sets |
 |---|---|---|
@@ -34,7 +34,7 @@ The project needs the `signoff` command, which judges what we built: DRC and LVS
 
 | path | contents |
 |---|---|
-| cells/CELL/ | stick file and arc description of each cell |
+| cells/CELL/ | stick file and description of each cell, and the generator of the sensor's stick file |
 | template/ | template numbers, site LEF, routing tracks |
 | yokedrail/ | the Python package: stick compiler, template writer, schematics, characteriser, Verilog delays, block merge, datasheets |
 | lef/, lib/, spice/, verilog/ | committed views |
