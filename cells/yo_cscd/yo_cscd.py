@@ -1,5 +1,4 @@
 import dataclasses
-import itertools
 import sys
 from pathlib import Path
 
@@ -21,7 +20,7 @@ RAIL_OFFSET = 550
 SIDE = 205
 # Metal1 as high as a via pad keeps this far along from any Metal1 of another net on the next track, for M1.b.
 TALL_REACH = 130
-# A bar is lengthened this far each side of its via, so that bar and pad meet M1.d.
+# A bar runs on twice this far past its via, away from the strap, so that a lone bar and pad meet M1.d.
 BAR_REACH = 100
 PINS = {"SENSE": "input", "REQ": "input", "CLR": "input", "DONE": "output"}
 LABELS = ["BUSY"]
@@ -112,8 +111,6 @@ def top_groups():
         nor("arm_set", ["pulse", "armed"], "arm_b"),
         nor("arm_hold", ["arm_b", "enable_b"], "armed"),
         inverter("arm_invert", "armed", "armed_b"),
-    ]
-    groups += [
         Group("feed", [], {}),
         nor("set", ["armed_b", f"request_delay{PULSE_STAGES - 2}", "idle_b"], "set"),
         nor("done_set", ["set", "DONE"], "done_b"),
@@ -139,9 +136,6 @@ class Layout:
         self.height = 2 * t.height
         self.columns, self.rows = [], []
         self.used = {}
-
-    def snap(self, value):
-        return -(-value // self.grid) * self.grid
 
     def count_uses(self, halves):
         for groups in halves:
@@ -177,9 +171,8 @@ class Layout:
         return shared
 
     def place(self, groups, half, feed_at=0):
-        """Columns and diffusion of one row, left to right; a group is flipped where that shares a supply.
-
-        An empty group leaves room for the Metal2 that joins the two rows, and returns its x."""
+        """The placed groups of one row, left to right, the x of each crossing to the other row and the row's width.
+        A group is flipped where that shares a supply, and an empty group leaves room for the crossings."""
         placed, right, last, feeds = [], self.margin, None, []
         for group in groups:
             if not group.gates:
@@ -262,7 +255,6 @@ class Router:
         self.nets = {}
         self.fixed = []
         self.pad = self.r["V1_a"] // 2 + self.r["V1_c1"]
-        self.contact_pad = self.r["Cnt_a"] // 2 + self.r["M1_c1"]
 
     def terminal(self, net, half, kind, x, y=None):
         self.nets.setdefault((net, half), []).append((kind, x, y))
