@@ -10,7 +10,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from yokedrail.kit import root  # noqa: E402
-from yokedrail.stick.rules import RULE_TABLE, Rules, Template  # noqa: E402
+from yokedrail.stick.rules import RULE_TABLE, Rules  # noqa: E402
 
 GENERATOR = ROOT / "cells" / "yo_cscd" / "yo_cscd.py"
 
@@ -20,19 +20,6 @@ def generator():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def placed(module, rules):
-    """A layout and router of the sensor's groups, placed as the generator places them."""
-    layout = module.Layout(rules, Template(ROOT / "template" / "template.toml", rules))
-    halves = [module.bottom_groups(), module.top_groups()]
-    layout.count_uses(halves)
-    for half, groups in enumerate(halves):
-        rows, _, _ = layout.place(groups, half)
-        layout.pieces(rows, half)
-    router = module.Router(layout)
-    router.collect()
-    return layout, router
 
 
 def rules_with(folder, **values):
@@ -50,7 +37,7 @@ def test_committed_stick_is_what_the_generator_writes():
 
 def test_channels_lie_between_the_nearest_pads_with_m1_b_to_spare():
     module = generator()
-    _, router = placed(module, Rules.of_kit(module.KIT))
+    _, router, _ = module.placed(Rules.of_kit(module.KIT))
     assert [y // 420 for y in router.channel(0)] == list(range(4, 13))
     assert [y // 420 for y in router.channel(1)] == list(range(23, 33))
 
@@ -58,7 +45,7 @@ def test_channels_lie_between_the_nearest_pads_with_m1_b_to_spare():
 @pytest.mark.parametrize("space, lowest", [(0.21, 23), (0.215, 24)])
 def test_upper_channel_loses_its_lowest_track_just_past_its_margin(tmp_path, space, lowest):
     module = generator()
-    _, router = placed(module, rules_with(tmp_path, M1_b=space))
+    _, router, _ = module.placed(rules_with(tmp_path, M1_b=space))
     assert router.channel(1)[0] // 420 == lowest
 
 
@@ -71,7 +58,7 @@ def test_too_few_tracks_is_an_error_and_no_stick(monkeypatch):
 
 def test_same_net_pads_closer_than_m1_b_are_bridged():
     module = generator()
-    _, router = placed(module, Rules.of_kit(module.KIT))
+    _, router, _ = module.placed(Rules.of_kit(module.KIT))
     key = ("SENSE", 0)
     gates = sorted(x for kind, x, _ in router.nets[key] if kind == "gate")
     spans = router.tall(key)

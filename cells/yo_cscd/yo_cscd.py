@@ -511,31 +511,29 @@ def pin_point(layout, router, choice, net):
     raise LayoutError(f"{net} has no Metal2 track crossing on its wire")
 
 
-def build():
-    rules = Rules.of_kit(KIT)
-    template = Template(ROOT / "template/template.toml", rules)
-    layout = Layout(rules, template)
+def placed(rules):
+    """The sensor's layout, placed with the two rows' crossings lined up, its router with every terminal, and its width."""
+    layout = Layout(rules, Template(ROOT / "template/template.toml", rules))
     halves = [bottom_groups(), top_groups()]
     layout.count_uses(halves)
-    # Line up the two rows' feeds, so that the Metal2 between them runs straight.
     starts = [layout.place(groups, half)[1][0] - FEED[0] for half, groups in enumerate(halves)]
     widths = []
     for half, groups in enumerate(halves):
-        placed, feeds, width = layout.place(groups, half, max(starts))
-        layout.pieces(placed, half)
+        rows, feeds, width = layout.place(groups, half, max(starts))
+        layout.pieces(rows, half)
         widths.append(width)
-    width = max(widths)
     router = Router(layout)
     router.collect()
     for net, x in zip(CROSSING, feeds):
         for half in (0, 1):
             router.terminal(net, half, "cross", x)
-    choice = router.route()
-    return stick_text(layout, router, choice, width)
+    return layout, router, max(widths)
+
+
+def build(rules=None):
+    layout, router, width = placed(rules or Rules.of_kit(KIT))
+    return stick_text(layout, router, router.route(), width)
 
 
 if __name__ == "__main__":
-    text = build()
-    if len(sys.argv) > 1 and sys.argv[1] == "--check":
-        sys.exit(0 if STICK.read_text() == text else 1)
-    STICK.write_text(text)
+    STICK.write_text(build())
