@@ -312,10 +312,10 @@ plus the hold-off, which leaves 2.12 ns and 3.45 ns after the last output. The b
 Mismatch
 ========
 
-The stretch row one_gate_mismatch runs cscd_one_gate in 30 mismatch samples at tt. In the sign-off run above,
-28 samples gave one BUSY pulse, and samples 8 and 12 gave none: their DC trips were 16.3 and 15.5 uA against a
-spread of 7.2 to 16.3 uA, because the trip is the small difference of the reference and the pre-bias. The row stands in
-signoff/pending as plan:stretch:one_gate_mismatch. Two ways to narrow the spread are not tried yet: longer
+The row one_gate_mismatch runs cscd_one_gate in 30 mismatch samples at tt, and every sample must hold. In the
+sign-off run above, 28 samples gave one BUSY pulse, and samples 8 and 12 gave none: their DC trips were 16.3 and
+15.5 uA against a spread of 7.2 to 16.3 uA, because the trip is the small difference of the reference and the
+pre-bias. The row stands in signoff/pending. Two ways to narrow the spread are not tried yet: longer
 devices, as series stacks, in the pre-bias and reference mirrors, and a smaller pre-bias at the cost of a slower
 SENSE node.
 
@@ -342,7 +342,7 @@ benches. The figure grows when other jobs share the cores.
      - 4.74
      - 4.31
      -
-   * - 30 mismatch samples of cscd_one_gate for the stretch row (core-minutes)
+   * - 30 mismatch samples of cscd_one_gate (core-minutes)
      - 25.38
      -
      -
