@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON := .venv/bin/python
+STAGE := $(PYTHON) -m yokedrail.stage
 HDL21_PYTHON := .venv-hdl21/bin/python
 WORKERS ?= $(shell nproc)
 BUILT := build/views
@@ -34,7 +35,7 @@ MODELS := $(CHARACTERISED:%=$(BUILT)/verilog/%.v)
 STICK_CODE := $(wildcard yokedrail/stick/*.py) yokedrail/template.py $(wildcard yokedrail/kit.py)
 CHARACTERISE_CODE := yokedrail/characterise.py yokedrail/cells.py yokedrail/views.py $(wildcard yokedrail/kit.py)
 
-.PHONY: all layouts views datasheets block test signoff clean
+.PHONY: all layouts views datasheets block build-block test signoff clean
 
 all: layouts $(LIBRARIES) $(MODELS)
 
@@ -63,8 +64,8 @@ build/extracted/%.spice: build/gds/%.gds spice/%.spice
 $(LIBRARIES) build/characterise/cost.rst &: $(EXTRACTED) $(foreach cell,$(CHARACTERISED),cells/$(cell)/$(cell).toml) $(CHARACTERISED:%=$(BUILT)/lef/%.lef) \
 		signoff/yokedrail.limits.toml $(CHARACTERISE_CODE) | $(VENVS)
 	@echo "characterisation: $(WORKERS) workers"
-	$(PYTHON) -m yokedrail.characterise $(CHARACTERISED) --lef $(BUILT)/lef --out $(BUILT)/lib --cost build/characterise/cost.rst \
-		--workers $(WORKERS)
+	$(STAGE) characterisation -- $(PYTHON) -m yokedrail.characterise $(CHARACTERISED) --lef $(BUILT)/lef --out $(BUILT)/lib \
+		--cost build/characterise/cost.rst --workers $(WORKERS)
 
 $(BUILT)/verilog/%.v: $(BUILT)/lib/yokedrail_$(TYPICAL).lib verilog/%.v yokedrail/verilog.py yokedrail/views.py | $(VENVS)
 	$(PYTHON) -m yokedrail.verilog $< $(BUILT)/verilog verilog/$*.v
@@ -93,30 +94,28 @@ datasheets:
 	bash scripts/hdl21_venv.sh
 	touch $@
 
+# The flow reads the committed LEF and merges the built layouts, so it needs no Liberty.
+block: layouts
+	$(STAGE) block -- $(MAKE) --no-print-directory build-block
+
 # OpenROAD exits 0 after a failed command, so the flow's last line is required.
-block: all
+build-block:
 	rm -rf build/block
 	mkdir -p build/block
 	PYTHONPATH=. $(PYTHON) flow/template.py template/template.toml > build/block/template.tcl
-	@start=$$(date +%s); \
 	openroad -exit -no_splash flow/rows.tcl > build/block/rows.log 2>&1; \
-	grep -q '^block finished$$' build/block/rows.log || { tail -n 20 build/block/rows.log; echo "error: the flow stopped early; see build/block/rows.log"; exit 1; }; \
-	grep '^block ' build/block/rows.log; \
-	$(PYTHON) -m yokedrail.block build/block/rows.def build/gds build/block/rows.gds build/block/rows.png || exit 1; \
-	echo "block: $$(( $$(date +%s) - start )) s wall"
+	grep -q '^block finished$$' build/block/rows.log || { tail -n 20 build/block/rows.log; echo "error: the flow stopped early; see build/block/rows.log"; exit 1; }
+	grep '^block ' build/block/rows.log
+	$(PYTHON) -m yokedrail.block build/block/rows.def build/gds build/block/rows.gds build/block/rows.png
 
 # The tests run after sign-off, because datasheets that quote bench figures are compared with its run.
 test: all
 	$(MAKE) signoff
-	$(PYTHON) -m pytest -q tests
+	$(STAGE) pytest -- $(PYTHON) -m pytest -q tests
+	$(PYTHON) -m yokedrail.projection
 
-SENSOR_BENCHES := cscd_trip cscd_one_gate cscd_req_only cscd_idle
-TIMING_BENCHES := cscd_chain cscd_burst cscd_skew
-
-signoff: block
-	signoff run signoff/yokedrail.toml
-	@$(PYTHON) -m yokedrail.benchcost build/signoff/yokedrail/spec $(SENSOR_BENCHES)
-	@$(PYTHON) -m yokedrail.benchcost build/signoff/yokedrail/spec $(TIMING_BENCHES)
+signoff: all block
+	$(STAGE) signoff -- signoff run signoff/yokedrail.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -37,6 +37,7 @@ Xload_yo_cvsl_and2 yo_cvsl_and2_z yo_cvsl_and2_zb load
 set wr_singlescale
 set wr_vecnames
 tran 5p 1240n 200n
+rusage time
 wrdata cvsl_level.txt v(vdd) v(yo_cvsl_and2_z) v(yo_cvsl_and2_zb)
 .endc
 .end

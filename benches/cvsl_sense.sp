@@ -72,6 +72,7 @@ Czb16 zb16 0 12.3f
 
 .control
 tran 5p 195n 0 10p
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata sense.txt i(Vsensed) v(a) v(a_b) v(z)

@@ -32,6 +32,7 @@ Xload_yo_cvsl_and2 yo_cvsl_and2_z yo_cvsl_and2_zb load
 set wr_singlescale
 set wr_vecnames
 tran 50p 4620n 200n
+rusage time
 wrdata cvsl_spacer.txt v(vdd) v(a) v(a_b) v(b) v(b_b) v(yo_cvsl_and2_z) v(yo_cvsl_and2_zb)
 .endc
 .end

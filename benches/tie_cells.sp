@@ -6,6 +6,7 @@ Xfill vdd_fill 0 yo_fill
 
 .control
 op
+rusage time
 let tap = abs(i(Vtap)) * 1e9
 let fill = abs(i(Vfill)) * 1e9
 echo "tap_current_na = $&tap"

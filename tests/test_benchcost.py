@@ -55,6 +55,17 @@ def test_a_log_that_cannot_be_read_fails(capsys, tmp_path, case, message):
     assert message in printed.err
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "-0.5"])
+def test_an_analysis_time_that_is_no_duration_fails(capsys, tmp_path, value):
+    folder = spec_folder(tmp_path, "good")
+    log = folder / "cscd_a" / "tt_3p30V_25C" / "run.log"
+    log.write_text(log.read_text() + f"Total analysis time (seconds) = {value}\n")
+    code, printed = run(capsys, folder, "cscd_a")
+    assert code == 1
+    assert printed.out == ""
+    assert "negative or not finite" in printed.err
+
+
 def test_a_bench_with_no_runs_fails(capsys, tmp_path):
     code, printed = run(capsys, spec_folder(tmp_path, "good"), "cscd_c")
     assert code == 1

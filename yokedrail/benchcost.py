@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -21,9 +22,12 @@ def run_seconds(log):
     if not found:
         raise CostError(f"{log}: no 'Total analysis time' line; the deck needs 'rusage time' after each analysis")
     try:
-        return sum(float(value) for value in found)
+        seconds = [float(value) for value in found]
     except ValueError:
         raise CostError(f"{log}: an analysis time is not a number") from None
+    if not all(0 <= value < math.inf for value in seconds):
+        raise CostError(f"{log}: an analysis time is negative or not finite")
+    return sum(seconds)
 
 
 def costs(folder, benches):

@@ -534,7 +534,7 @@ def bias_deck(cell, corner, netlist, models):
             lines.append(f"I{pin}{name} 0 {pin.lower()}{name} dc 0 ac 1")
             control += [f"let capacitance_{pin} = real(imag(1 / v({pin.lower()}{name})) / (2 * pi * frequency))",
                         f"print capacitance_{pin}"]
-        lines += [OPTIONS] * (not held) + [".control", *control, ".endc"]
+        lines += [OPTIONS] * (not held) + [".control", *control, "rusage time", ".endc"]
     return "\n".join(lines + [".end", ""])
 
 
