@@ -69,6 +69,65 @@ Runs
 * ngspice runs with Gear integration, KLU, reltol 1e-3, chgtol 1e-16, trtol 0.15 and a step of at most 100 ps. On the A input of the first-size yo_cvsl_and2 these settings gave delays within 0.1% of a run with a fixed 5 ps step, at a tenth of its time.
 * A pool runs one ngspice a worker, one thread each, in a run folder of its own under ``build/characterise``. A run that fails, a line that ngspice ignores, or a measure that gives no value stops the characteriser, and it then writes no Liberty.
 
+Sensor runs
+-----------
+
+yo_cscd cost about 500 core-seconds a corner when every copy was a whole sensor walking its run of moves. We measured where that went with ``.option acct``. Device evaluation took 85% of the analysis, which scales with the copies, and the rising REQ took about 1,100 of a deck's 1,415 time steps. The REQ fall and the CLR rise walked that same rising REQ before their own edge, so it ran 15 times a corner. We make the sensor's runs cheap in two ways, and every cell that does not split keeps the runs above.
+
+* The characteriser splits a cell into a core and an output stage where the stage holds at most a quarter of its devices. The stage is the loop of channel-joined groups that holds the outputs, with the groups that drive the loop's gates. In yo_cscd that is the DONE latch and the drivers of set and enable_b, 16 of 125 devices, and no other cell splits. A deck then has one core and a stage for each load. The first stage hangs on the core. Each other stage reads the core's nets through ideal buffers, so that it loads nothing, and drives copies of the core's devices whose gates it drives, on a supply of their own, so that it carries their load. A load's energy and leakage are its stage's and the core's together.
+* The buffers sit a gate away from the latch. With them on the latch's own inputs, the 35 fF copy's DONE fell 7.5 ps (0.8%) late at ss, because the load reaches back into enable_b through the Miller charge of the pull-down. With them on the drivers' inputs it fell within 0.2 ps.
+* A split cell's events start settled. A settle deck walks each run of moves once, with the same copies as the event decks, and reads every net of every copy 4 ns before the edge would come. Each event deck starts from those voltages with ``.ic``, or from the operating point where the event starts at its own vector, and has its edge 4 ns after its start. The settle deck also measures the leakage before the first move. REQ fall and CLR rise share one settle deck a corner.
+* Each copy starts from its own load's state. At ss the 100 fF copy's DONE has reached only 2.5 V of 3 V when its event deck starts, 11 ns after the rising REQ, and one start for every load made its CLR fall 25 ps late.
+* Cells that do not split walk their runs as before. A settled start of yo_cvsl_and2 made another of two near-equal events the slowest at one grid point and moved a fall_power entry by 6.4%.
+
+``python -m yokedrail.libdiff OLD NEW`` prints the largest difference of each table kind of each cell. A time may move 1% or 1 ps, whichever is more, and every other figure 1%. It exits 1 when a figure moves more. The run that wrote the committed libraries, with 3 workers on a machine that other ngspice runs shared, moved yo_cscd as below against the libraries of the earlier characteriser, and left every figure of the other cells as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+   * - cell_rise
+     - 0.003%, REQ [1][2]
+     - 0.002%, REQ [4][0]
+   * - cell_fall
+     - 0.057%, CLR [4][3]
+     - 0.032%, CLR [4][3]
+   * - rise_transition
+     - 0.073%, REQ [0][1]
+     - 0.036%, REQ [0][1]
+   * - fall_transition
+     - 0.038%, CLR [4][2]
+     - 0.039%, REQ [4][1]
+   * - rise_power
+     - 0.005%, REQ [0][0]
+     - 0.006%, REQ [2][1]
+   * - fall_power
+     - 0.033%, CLR [4][4]
+     - 0.025%, CLR [0][3]
+   * - pin capacitance
+     - 0.029%, CLR rise
+     - 0.031%, CLR rise
+   * - leakage
+     - 0.000%
+     - 0.000%
+
+Each entry gives the largest move and the related pin and grid point (slew, load) of its table. The moves also shift the REQ to DONE delay in the Verilog model and the datasheet by 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - yo_cscd
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+   * - Earlier characteriser, 8 workers, machine idle (core-seconds)
+     - 504.5
+     - 500.9
+   * - Split and settled, 3 workers, machine shared (core-seconds)
+     - 73.5
+     - 68.3
+
 Figures
 -------
 

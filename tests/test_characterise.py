@@ -15,10 +15,11 @@ if str(ROOT) not in sys.path:
 
 from yokedrail.characterise import (  # noqa: E402
     CAPACITANCE_LOAD_PF, IDLE_NS, LOADS_PF, MAX_STEP_PS, OPTIONS, SETTLE_NS, SLEWS_NS, STEP_PS, THRESHOLDS, Cell,
-    CharacteriseError, arcs, bias_capacitance, bias_deck, cell_text, characterise, deck_parts, edge_time, evaluate, event_deck,
-    event_figures, events, flipped, instance_lines, leakage_states, library_text, load_cell, load_corners, main, next_state,
-    one_round, parse_measures, path_to, ramp_ns, reached, run_deck, shown, slowest, source_lines, sources, statetable_text,
-    vectors, wanted_measures)
+    STAGE_SHARE, CharacteriseError, arcs, bias_capacitance, bias_deck, cell_text, characterise, deck_parts, edge_time, evaluate,
+    event_deck, event_figures, events, flipped, instance_lines, joined, leakage_states, library_text, load_cell, load_corners,
+    main, next_state, one_round, output_stage, parse_measures, path_to, ramp_ns, reached, read_netlist, run_deck,
+    settle_deck, settle_time, settled_nodes, shown, slowest, source_lines, sources, statetable_text, vectors,
+    wanted_measures)
 from yokedrail.views import unquoted  # noqa: E402
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -809,3 +810,135 @@ def test_open_sense_capacitance_matches_a_current_step(sensor, tmp_path):
     text, _ = run_deck(tmp_path / "ac", deck, KIT_ROOT)
     found = bias_capacitance(sensor, corner, parse_measures(text, wanted_measures(deck)))["SENSE"]
     assert found == pytest.approx(stepped_sense_pf(tmp_path / "step", corner), rel=0.03)
+
+
+# SETTLED STARTS
+
+def test_event_after_a_run_of_moves_starts_each_copy_from_its_own_settled_state(sensor):
+    corner = typical_corners()[0]
+    start = {("DONE", l): 3.0 + l / 100 for l in range(len(LOADS_PF))} | {("busy", l): 0.25 for l in range(len(LOADS_PF))}
+    deck = event_deck(sensor, "REQ", corner, Path("yo_cscd.spice"), Path("cornerMOShv.lib"), (1, 2), start)
+    found = dict(re.findall(r"^\.ic (\S+)=(\S+)$", deck, re.M))
+    assert found == {f"v(done1_2_{l})": f"{3.0 + l / 100:.9g}" for l in range(len(LOADS_PF))} | {
+        f"v(x1_2_{l}.busy)": "0.25" for l in range(len(LOADS_PF))}
+
+    # REQ holds its level from the start until its own edge.
+    assert re.search(rf"^VREQ1_2 req1_2 0 pwl\(0n 3.3 {IDLE_NS - ramp_ns(SLEWS_NS[2]) / 2:.6g}n 3.3 ", deck, re.M)
+
+
+@pytest.mark.parametrize("start, edge_at", [(None, IDLE_NS + SETTLE_NS), ({}, IDLE_NS)])
+def test_event_from_its_own_vector_starts_at_its_operating_point(sensor, start, edge_at):
+    deck = event_deck(sensor, "REQ", typical_corners()[0], Path("yo_cscd.spice"), Path("cornerMOShv.lib"), (0, 0), start)
+    assert ".ic " not in deck
+    assert f"VREQ0_0 req0_0 0 pwl(0n 0 {edge_at - ramp_ns(SLEWS_NS[0]) / 2:.6g}n 0 " in deck
+
+
+def test_walked_event_measures_the_leakage_before_its_first_move(sensor):
+    deck = event_deck(sensor, "CLR", typical_corners()[0], Path("yo_cscd.spice"), Path("cornerMOShv.lib"), (0, 0))
+    assert ".ic " not in deck and "start_dd_0" in wanted_measures(deck)
+
+
+def test_event_after_a_run_of_moves_with_an_empty_start_is_refused(sensor):
+    with pytest.raises(CharacteriseError, match="^yo_cscd from CLR: the event after REQ=0 CLR=0 needs a settled start$"):
+        event_deck(sensor, "CLR", typical_corners()[0], Path("yo_cscd.spice"), Path("cornerMOShv.lib"), (0, 0), {})
+
+
+def test_settle_deck_stops_where_the_event_decks_start(sensor):
+    path = [(0, 0), (1, 0)]
+    deck = settle_deck(sensor, typical_corners()[0], Path("yo_cscd.spice"), Path("cornerMOShv.lib"), path, ["busy", "DONE"])
+    assert settle_time(path) == SETTLE_NS
+    assert re.search(rf"^\.tran {STEP_PS}p {SETTLE_NS:g}n ", deck, re.M)
+    names = wanted_measures(deck)
+    assert names == [f"net_{k}" for k in range(2 * len(LOADS_PF))] + ["start_dd_settle0"]
+    assert f"find v(donesettle4) at={SETTLE_NS:g}n" in deck
+
+
+# SPLIT OUTPUT STAGES
+
+# A chain of inverters, a latch on Y and the NAND that drives it: the latch and the NAND make the stage.
+LATCH_NETLIST = """* latch
+.subckt yo_latched A Y VDD VSS
+X1 VDD A n1 VDD pmos
+X2 n1 A VSS VSS nmos
+{chain}
+X7 VDD n{last} s VDD pmos
+X8 s n{last} VSS VSS nmos
+X9 Y s VSS VSS nmos
+X10 Y yb VDD VDD pmos
+X11 yb Y VSS VSS nmos
+X12 yb Y VDD VDD pmos
+C1 Y n{last} 1f
+C2 n1 VSS 1f
+.ends yo_latched
+"""
+LATCHED = Cell("yo_latched", 1.0, ["A", "Y", "VDD", "VSS"], ["A"], {"Y": "!A"})
+
+
+def latched_netlist(tmp_path, inverters):
+    chain = [f"Xp{k} VDD n{k} n{k + 1} VDD pmos\nXn{k} n{k + 1} n{k} VSS VSS nmos" for k in range(1, inverters + 1)]
+    path = tmp_path / "yo_latched.spice"
+    path.write_text(LATCH_NETLIST.format(chain="\n".join(chain), last=inverters + 1))
+    return read_netlist(path, LATCHED)
+
+
+def test_stage_is_the_output_loop_and_the_drivers_of_its_gates(tmp_path):
+    split = output_stage(LATCHED, latched_netlist(tmp_path, 12))
+    assert split.stage == {"Y", "yb", "s"}
+    assert split.crossing == ["n13"] and split.driven == ["n13"]
+    assert split.stage_ports == ["Y", "VDD", "VSS", "n13"]
+    assert "C1 Y n13 1f" in split.text.split(".ends yo_latched_core")[1] and "C2 n1 VSS 1f" in split.text
+
+
+# The stage has 6 of the 8 + 2 * inverters devices, so 8 inverters give a quarter and 7 a share just past it.
+@pytest.mark.parametrize("inverters, splits", [(12, True), (8, True), (7, False)])
+def test_stage_splits_only_at_most_a_quarter_of_the_cell(tmp_path, inverters, splits):
+    assert STAGE_SHARE == 0.25
+    assert (output_stage(LATCHED, latched_netlist(tmp_path, inverters)) is not None) == splits
+
+
+def test_split_deck_gives_each_load_its_stage_and_buffers_the_core(tmp_path):
+    split = output_stage(LATCHED, latched_netlist(tmp_path, 12))
+    deck = event_deck(LATCHED, "A", typical_corners()[0], Path("yo_latched.spice"), Path("cornerMOShv.lib"), (0, 1), split=split)
+    assert ".include" not in deck and ".subckt yo_latched_stage Y VDD VSS n13" in deck
+    assert re.findall(r"^X0_1_\d+ .*$", deck, re.M) == [f"X0_1_{l} y0_1_{l} vdd0_1_{l} 0 core_n130_1{'' if l == 0 else f'_{l}'} "
+                                                       "yo_latched_stage" for l in range(len(LOADS_PF))]
+    assert re.findall(r"^E\S+ .*$", deck, re.M) == [f"En130_1_{l} core_n130_1_{l} 0 core_n130_1 0 1" for l in range(1, len(LOADS_PF))]
+    assert "energy_dd_core_0_1" in wanted_measures(deck)
+
+
+def test_split_start_gives_the_core_once_and_the_stage_for_each_load(tmp_path):
+    split = output_stage(LATCHED, latched_netlist(tmp_path, 12))
+    nodes = settled_nodes(LATCHED, split, ["n5", "n13", "yb", "Y"], "e", ["e0", "e1"])
+    assert nodes == [("n5", None, "v(xcoree.n5)"), ("n13", None, "v(core_n13e)"), ("yb", 0, "v(xe0.yb)"),
+                     ("yb", 1, "v(xe1.yb)"), ("Y", 0, "v(ye0)"), ("Y", 1, "v(ye1)")]
+
+
+def test_split_energy_is_the_core_and_the_stage_together():
+    corner = typical_corners()[0]
+    values = {f"energy_dd_0_0_{l}": -1e-15 * l for l in range(len(LOADS_PF))} | {"energy_dd_core_0_0": -2e-12,
+                                                                                 "leak_dd_0": -1e-9, "leak_dd_core_0": -1e-4}
+    found = joined(INVERTER, corner, (0, 0), values)
+    assert [found[f"energy_dd_0_0_{l}"] for l in range(len(LOADS_PF))] == pytest.approx([-2e-12 - 1e-15 * l for l in range(len(LOADS_PF))])
+    assert found["leak_dd_0"] == pytest.approx(-1e-4 - 1e-9)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("* no cell\n", "no .subckt yo_latched"),
+    (".subckt yo_latched A VDD VSS Y\n.ends\n", "line 1: the ports of yo_latched are not A Y VDD VSS"),
+    (".subckt yo_latched A Y VDD VSS\nR1 A Y 1k\n.ends\n", "line 2: R1 is neither a device"),
+    (".subckt yo_latched A Y VDD VSS\nX1 A Y VDD\n.ends\n", "line 2: X1 is neither a device"),
+    (".subckt yo_latched A Y VDD VSS\nC1 A Y 1f\n", "has no .ends")])
+def test_garbled_netlist_is_refused(tmp_path, text, says):
+    (tmp_path / "cell.spice").write_text(text)
+    with pytest.raises(CharacteriseError, match=re.escape(says)):
+        read_netlist(tmp_path / "cell.spice", LATCHED)
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        read_netlist(tmp_path / "none.spice", LATCHED)
+
+
+def test_continued_device_line_is_joined(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt yo_latched A Y VDD VSS\nX1 Y A VSS VSS nmos\n+ w=1u l=0.45u\n.ends\n")
+    assert read_netlist(tmp_path / "cell.spice", LATCHED).elements[0].rest == "nmos w=1u l=0.45u"

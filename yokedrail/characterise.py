@@ -371,6 +371,149 @@ def load_corners(path):
     return corners
 
 
+# NETLISTS
+
+RAILS = ("VDD", "VSS")
+# Split a cell only where its output stage holds at most this share of its devices, so that a copy of the stage for
+# each load costs far less than a copy of the cell.
+STAGE_SHARE = 0.25
+
+
+@dataclasses.dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple
+    rest: str
+
+
+@dataclasses.dataclass
+class Netlist:
+    ports: list
+    elements: list
+
+    def nets(self):
+        """Every net inside the cell that is no port, in the order the netlist first names it."""
+        found = dict.fromkeys(node for element in self.elements for node in element.nodes)
+        return [net for net in found if net not in self.ports]
+
+
+def read_netlist(path, cell):
+    """The devices (X, four nodes) and capacitors (C, two nodes) of the cell's subcircuit in an extracted netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CharacteriseError(f"{path}: not a netlist, as it is not text") from None
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
+        elif line.strip() and not line.startswith("*"):
+            lines.append((number, line))
+    header = [at for at, (_, line) in enumerate(lines) if line.split()[:2] == [".subckt", cell.name]]
+    if not header:
+        raise CharacteriseError(f"{path}: no .subckt {cell.name}")
+    number, line = lines[header[0]]
+    if line.split()[2:] != cell.ports:
+        raise CharacteriseError(f"{path}: line {number}: the ports of {cell.name} are not {' '.join(cell.ports)}")
+    elements = []
+    for number, line in lines[header[0] + 1:]:
+        words = line.split()
+        if words[0].lower() == ".ends":
+            return Netlist(cell.ports, elements)
+        count = {"x": 4, "c": 2}.get(words[0][0].lower())
+        if count is None or len(words) < count + 2:
+            raise CharacteriseError(f"{path}: line {number}: {words[0]} is neither a device of four nodes and a model "
+                                    "nor a capacitor of two nodes and a value")
+        elements.append(Element(words[0], tuple(words[1:count + 1]), " ".join(words[count + 1:])))
+    raise CharacteriseError(f"{path}: .subckt {cell.name} has no .ends")
+
+
+@dataclasses.dataclass
+class Split:
+    """A cell as a core and an output stage: the loop of groups that holds the outputs and the groups that drive its
+    gates. Readers are the core's devices whose gates the stage drives. Crossing nets join the parts, and the driven
+    ones are the core's, which a stage on its own reads through buffers."""
+    stage: set
+    crossing: list
+    driven: list
+    core_ports: list
+    stage_ports: list
+    reader_ports: list
+    text: str
+
+
+def channel_groups(netlist):
+    """{net: group number} of the nets that device channels join, rails apart."""
+    group = {net: net for net in [*netlist.ports, *netlist.nets()]}
+
+    def root(net):
+        while group[net] != net:
+            net = group[net]
+        return net
+
+    for element in netlist.elements:
+        if element.name[0].lower() == "x":
+            joined = [node for at, node in enumerate(element.nodes) if at != 1 and node not in RAILS]
+            for node in joined[1:]:
+                group[root(node)] = root(joined[0])
+    return {net: root(net) for net in group}
+
+
+def output_stage(cell, netlist):
+    """The cell split into a core and an output stage, or None where the stage holds an input or bias pin, or is too
+    large a share of the cell to pay for the split. The stage takes in the drivers of the loop's gates, so that
+    what a stage on its own reads through buffers is a gate away from the load and hardly feels it."""
+    group = channel_groups(netlist)
+    devices = [element for element in netlist.elements if element.name[0].lower() == "x"]
+    feeds = collections.defaultdict(set)
+    for device in devices:
+        channel = [node for at, node in enumerate(device.nodes) if at != 1 and node not in RAILS]
+        if channel and device.nodes[1] not in RAILS:
+            feeds[group[device.nodes[1]]].add(group[channel[0]])
+
+    def spread(starts, edges):
+        found, queue = set(starts), list(starts)
+        while queue:
+            for after in edges.get(queue.pop(), ()):
+                if after not in found:
+                    found.add(after)
+                    queue.append(after)
+        return found
+
+    fed = collections.defaultdict(set)
+    for before, afters in feeds.items():
+        for after in afters:
+            fed[after].add(before)
+    outputs = {group[pin] for pin in cell.outputs}
+    loop = spread(outputs, feeds) & spread(outputs, fed)
+    ports = {group[port] for port in cell.ports if port not in RAILS}
+    groups = loop | {before for before, afters in feeds.items() if afters & loop and before not in ports}
+    stage_nets = {net for net, root in group.items() if root in groups and net not in RAILS}
+    stage = [element for element in devices if set(element.nodes[:1] + element.nodes[2:]) & stage_nets]
+    if stage_nets & {*cell.inputs, *cell.bias} or len(stage) > STAGE_SHARE * len(devices):
+        return None
+    stage += [element for element in netlist.elements if element.name[0].lower() == "c" and set(element.nodes) & stage_nets]
+    core = [element for element in netlist.elements if element not in stage]
+    readers = [device for device in devices if device in core and device.nodes[1] in stage_nets]
+
+    def touched(elements):
+        return {node for element in elements for node in element.nodes}
+
+    crossing = [net for net in netlist.nets() if net in touched(stage) & touched(core) or net in touched(readers)]
+    driven = [net for net in crossing if net not in stage_nets]
+    core_ports = [port for port in cell.ports if port in touched(core)] + crossing
+    stage_ports = [port for port in cell.ports if port in touched(stage)] + [net for net in crossing if net in touched(stage)]
+    reader_ports = [port for port in cell.ports if port in touched(readers)] + [net for net in crossing if net in touched(readers)]
+    text = []
+    for name, subckt_ports, elements in (("core", core_ports, core), ("stage", stage_ports, stage),
+                                         ("readers", reader_ports, readers)):
+        text += [f".subckt {cell.name}_{name} {' '.join(subckt_ports)}"]
+        text += [" ".join([element.name, *element.nodes, element.rest]) for element in elements] + [f".ends {cell.name}_{name}"]
+    return Split(stage_nets, crossing, driven, core_ports, stage_ports, reader_ports, "\n".join(text))
+
+
 # DECKS
 
 def ramp_ns(slew_ns):
@@ -456,50 +599,189 @@ def part_name(part):
     return part if isinstance(part, str) else "_".join(map(str, part))
 
 
-def event_deck(cell, related, corner, netlist, models, part):
+def settle_time(path):
+    """The moment of a run of moves that an event deck's start stands for: the edge's idle time before it would come."""
+    return edge_time([path]) - IDLE_NS
+
+
+def settled_nets(cell, netlist):
+    """The nets whose voltages a settled state gives: every inner net, each output and each open bias pin."""
+    return netlist.nets() + [*cell.outputs] + [pin for pin in cell.bias if pin not in held_bias(cell)]
+
+
+def settle_deck(cell, corner, netlist, models, path, nets, split=None):
+    """The copies of an event deck, one for each load, walking the run of moves from the operating point of its first
+    vector: every net's voltage at the moment an event deck starts from, and the leakage before the first move."""
+    tags = [f"settle{l}" for l in range(len(LOADS_PF))]
+    lines = [f"* {cell.name} settling {', '.join(vector_text(cell, vector) for vector in path)} at {corner.name}",
+             f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}", split.text if split else f".include {netlist}"]
+    lines += source_lines(cell, corner, "settle", path, edge_time([path]))
+    if split:
+        lines += split_lines(cell, corner, split, "settle", list(zip(tags, LOADS_PF)))
+    else:
+        for tag, load in zip(tags, LOADS_PF):
+            lines += instance_lines(cell, corner, "settle", tag, load)
+    at = settle_time(path)
+    measures = [f".meas tran net_{k} find {node} at={at:.6g}n"
+                for k, (_, _, node) in enumerate(settled_nodes(cell, split, nets, "settle", tags))]
+    first = ["settle0"] + (["coresettle"] * bool(split))
+    for source in sources(cell, corner):
+        for tag in first if source == "dd" or not split else first[1:]:
+            measures.append(f".meas tran start_{source}_{tag} avg i(V{source}{tag}) from={IDLE_NS - 1:.6g}n to={IDLE_NS - 0.5:.6g}n")
+    lines += [OPTIONS, f".tran {STEP_PS}p {at:g}n 0 {MAX_STEP_PS}p"] + measures + [".end", ""]
+    return "\n".join(lines)
+
+
+def settled_nodes(cell, split, nets, name, tags):
+    """[(net, load index or None where the loads share the net, deck node)] of every settled net of a deck."""
+    if not split:
+        return [(net, l, copy_node(cell, net, name, tag)) for l, tag in enumerate(tags) for net in nets]
+    nodes = []
+    for net in nets:
+        if net in split.crossing:
+            nodes.append((net, None, f"v(core_{net.lower()}{name})"))
+            if net in split.stage:
+                nodes += [(net, l, f"v(core_{net.lower()}{tag})") for l, tag in enumerate(tags) if l]
+        elif net in split.stage:
+            nodes += [(net, l, copy_node(cell, net, name, tag)) for l, tag in enumerate(tags)]
+        elif net in cell.bias:
+            nodes.append((net, None, f"v({net.lower()}{name})"))
+        else:
+            nodes.append((net, None, f"v(xcore{name}.{net.lower()})"))
+    return nodes
+
+
+def copy_node(cell, net, name, tag):
+    """The deck's node of one net of a copy: its inner net, or the net of its output or bias pin."""
+    if net in cell.outputs or net in cell.bias:
+        return f"v({net.lower()}{tag})"
+    if net in cell.inputs:
+        return f"v({net.lower()}{name})"
+    return f"v(x{tag}.{net.lower()})"
+
+
+def start_lines(nodes, start):
+    """.ic lines that start each node at its settled voltage. nodes: settled_nodes; start: {(net, load index): volts}."""
+    return [f".ic {node}={start[net, l]:.9g}" for net, l, node in nodes]
+
+
+def split_lines(cell, corner, split, name, loads):
+    """One core with its own supply and held bias sources, and an output stage for each load. The first stage hangs on
+    the core. Each other one reads the core's driven nets through ideal buffers, so that it loads nothing, and drives
+    copies of the core's readers, on a supply of their own, so that it carries their load."""
+    core = {pin: f"{pin.lower()}{name}" for pin in [*cell.inputs, *cell.bias]} | {"VDD": f"vddcore{name}", "VSS": "0"}
+    lines = [f"Vddcore{name} vddcore{name} 0 {corner.vdd}"]
+    lines += [f"Xcore{name} {' '.join((core | crossing_nets(split, name))[port] for port in split.core_ports)} {cell.name}_core"]
+    lines += [f"V{pin}core{name} {pin.lower()}{name} 0 {volts}" for pin, volts in held_bias(cell).items()]
+    for l, (tag, load) in enumerate(loads):
+        nets = core | crossing_nets(split, tag if l else name) | {pin: f"{pin.lower()}{tag}" for pin in cell.outputs}
+        lines += [f"Vdd{tag} vdd{tag} 0 {corner.vdd}", f"X{tag} {' '.join((nets | {'VDD': f'vdd{tag}'})[port] for port in split.stage_ports)} "
+                  f"{cell.name}_stage"]
+        lines += [f"C{pin}{tag} {pin.lower()}{tag} 0 {load}p" for pin in cell.outputs]
+        if l:
+            lines += [f"E{net}{tag} core_{net.lower()}{tag} 0 core_{net.lower()}{name} 0 1" for net in split.driven]
+        if l and split.reader_ports:
+            lines += [f"Vread{tag} vread{tag} 0 {corner.vdd}",
+                      f"Xread{tag} {' '.join((nets | {'VDD': f'vread{tag}'})[port] for port in split.reader_ports)} {cell.name}_readers"]
+    return lines
+
+
+def crossing_nets(split, suffix):
+    return {net: f"core_{net.lower()}{suffix}" for net in split.crossing}
+
+
+def deck_event(cell, related, part):
+    """The index of the event that a part drives: its own, or for "cap" the first event that raises the pin."""
+    if part != "cap":
+        return part[0]
+    return next((k for k, event in enumerate(related_events(cell, related)) if event.before[cell.inputs.index(related)] == 0), 0)
+
+
+def deck_path(cell, related, part):
+    event = related_events(cell, related)[deck_event(cell, related, part)]
+    return path_to(cell, event.before, event.state)
+
+
+def event_deck(cell, related, corner, netlist, models, part, start=None, split=None):
     """One transient of one input pin: every load of one event and input slew, each through its own copy of the cell,
-    or the copy that measures the pin's capacitance. Each part of a pin has its edge at the same time."""
+    or the copy that measures the pin's capacitance. Without a start, each copy walks the event's run of moves from the
+    operating point of its first vector, and each part of a pin has its edge at the same time. With one, the event
+    starts settled, from start, the {(net, load index): volts} of a settle deck, or from the operating point of its own
+    vector where start is empty, and its edge comes IDLE_NS after the start. With a split, the loads share one core and
+    each has an output stage of its own."""
     vdd, found = corner.vdd, related_events(cell, related)
     paths = [path_to(cell, event.before, event.state) for event in found]
-    edge_at = edge_time(paths)
+    k = deck_event(cell, related, part)
+    if start is None:
+        edge_at, path, nets = edge_time(paths), paths[k], []
+    elif len(paths[k]) > 1 and not start:
+        raise CharacteriseError(f"{cell.name} from {related}: the event after {vector_text(cell, paths[k][0])} needs a settled start")
+    else:
+        edge_at, path, nets = IDLE_NS, paths[k][-1:], list(dict.fromkeys(net for net, _ in start))
     stop = edge_at + SETTLE_NS
     lines = [f"* {cell.name} from {related} at {corner.name}, part {part_name(part)}", f".lib {models} mos_{corner.process}",
-             f".temp {corner.temp:g}", f".include {netlist}"]
+             f".temp {corner.temp:g}", split.text if split and part != "cap" else f".include {netlist}"]
     measures = []
     if part == "cap":
         # CAPACITANCE COPY
-        k = next((k for k, event in enumerate(found) if event.before[cell.inputs.index(related)] == 0), 0)
         rising = found[k].before[cell.inputs.index(related)] == 0
-        lines += source_lines(cell, corner, "cap", paths[k], edge_at, related, CAPACITANCE_SLEW_NS, back=True)
+        lines += source_lines(cell, corner, "cap", path, edge_at, related, CAPACITANCE_SLEW_NS, back=True)
         lines += instance_lines(cell, corner, "cap", "cap", CAPACITANCE_LOAD_PF)
+        lines += start_lines([(net, LOADS_PF.index(CAPACITANCE_LOAD_PF), copy_node(cell, net, "cap", "cap")) for net in nets], start)
         ramp = ramp_ns(CAPACITANCE_SLEW_NS)
         for edge, at in zip(("r", "f") if rising else ("f", "r"), (edge_at, edge_at + SETTLE_NS)):
             measures.append(f".meas tran charge_{edge} integ i(V{related}cap) from={at - ramp / 2:.6g}n to={at + ramp / 2:.6g}n")
         stop += SETTLE_NS
     else:
-        (k, s), slew = part, SLEWS_NS[part[1]]
-        event, path = found[k], paths[k]
+        s, slew = part[1], SLEWS_NS[part[1]]
+        event, name = found[k], f"{k}_{s}"
         rising = event.before[cell.inputs.index(related)] == 0
-        lines += source_lines(cell, corner, f"{k}_{s}", path, edge_at, related, slew)
-        start = edge_at - ramp_ns(slew) / 2 - 0.1
-        for l, load in enumerate(LOADS_PF):
-            tag = f"{k}_{s}_{l}"
-            lines += instance_lines(cell, corner, f"{k}_{s}", tag, load)
-            trig = (f"trig v({related.lower()}{k}_{s}) val={vdd * THRESHOLDS['delay']} "
-                    f"{'rise' if rising else 'fall'}=1 td={start:.6g}n")
+        tags = [f"{name}_{l}" for l in range(len(LOADS_PF))]
+        lines += source_lines(cell, corner, name, path, edge_at, related, slew)
+        if split:
+            lines += split_lines(cell, corner, split, name, list(zip(tags, LOADS_PF)))
+        else:
+            for tag, load in zip(tags, LOADS_PF):
+                lines += instance_lines(cell, corner, name, tag, load)
+        lines += start_lines(settled_nodes(cell, split, nets, name, tags), start)
+        begin = edge_at - ramp_ns(slew) / 2 - 0.1
+        trig = f"trig v({related.lower()}{name}) val={vdd * THRESHOLDS['delay']} {'rise' if rising else 'fall'}=1 td={begin:.6g}n"
+        for l, tag in enumerate(tags):
             for pin, level in event.switched:
                 cross, out = ("rise" if level else "fall"), f"v({pin.lower()}{tag})"
-                for name, share in (("delay", "delay"), ("lower", "slew_lower"), ("upper", "slew_upper")):
-                    measures.append(f".meas tran {name}_{pin}_{tag} {trig} targ {out} val={vdd * THRESHOLDS[share]} "
-                                    f"{cross}=1 td={start:.6g}n")
+                for measure, share in (("delay", "delay"), ("lower", "slew_lower"), ("upper", "slew_upper")):
+                    measures.append(f".meas tran {measure}_{pin}_{tag} {trig} targ {out} val={vdd * THRESHOLDS[share]} "
+                                    f"{cross}=1 td={begin:.6g}n")
             for source in sources(cell, corner):
-                current = f"i(V{source}{tag})"
-                measures.append(f".meas tran energy_{source}_{tag} integ {current} from={start:.6g}n to={stop - 0.5:.6g}n")
-                if s == 0 and l == 0:
-                    for name, at in leakage_windows(path, edge_at).items():
-                        measures.append(f".meas tran {name}_{source}_{k} avg {current} from={at - 1:.6g}n to={at - 0.5:.6g}n")
+                if not split or source == "dd":
+                    current = f"i(V{source}{tag})"
+                    measures.append(f".meas tran energy_{source}_{tag} integ {current} from={begin:.6g}n to={stop - 0.5:.6g}n")
+                    if s == 0 and l == 0:
+                        for window, at in leakage_windows(path, edge_at).items():
+                            measures.append(f".meas tran {window}_{source}_{k} avg {current} from={at - 1:.6g}n to={at - 0.5:.6g}n")
+        for source in sources(cell, corner) if split else ():
+            current = f"i(V{source}core{name})"
+            measures.append(f".meas tran energy_{source}_core_{name} integ {current} from={begin:.6g}n to={stop - 0.5:.6g}n")
+            if s == 0:
+                for window, at in leakage_windows(path, edge_at).items():
+                    measures.append(f".meas tran {window}_{source}_core_{k} avg {current} from={at - 1:.6g}n to={at - 0.5:.6g}n")
     lines += [OPTIONS, f".tran {STEP_PS}p {stop:g}n 0 {MAX_STEP_PS}p"] + measures + [".end", ""]
     return "\n".join(lines)
+
+
+def joined(cell, corner, part, values):
+    """The measures of a split deck, with each load's energy and leakage as its stage's and the core's together."""
+    k, s = part
+    found = dict(values)
+    for source in sources(cell, corner):
+        for l in range(len(LOADS_PF)):
+            own = values[f"energy_{source}_{k}_{s}_{l}"] if source == "dd" else 0.0
+            found[f"energy_{source}_{k}_{s}_{l}"] = values[f"energy_{source}_core_{k}_{s}"] + own
+        for window in ("leak", "start") if s == 0 else ():
+            if f"{window}_{source}_core_{k}" in values:
+                own = values[f"{window}_{source}_{k}"] if source == "dd" else 0.0
+                found[f"{window}_{source}_{k}"] = values[f"{window}_{source}_core_{k}"] + own
+    return found
 
 
 def bias_deck(cell, corner, netlist, models):
@@ -595,7 +877,6 @@ def event_figures(cell, related, corner, values):
     """For each event of the pin: delays and slews (ns) of each switched output, energy (pJ) and leakage (nW)."""
     vdd, found = corner.vdd, related_events(cell, related)
     paths = [path_to(cell, event.before, event.state) for event in found]
-    edge_at = edge_time(paths)
     figures = []
     for k, (event, path) in enumerate(zip(found, paths)):
         leakage = {}
@@ -614,7 +895,7 @@ def event_figures(cell, related, corner, values):
                 if slew[pin][s][l] <= 0:
                     raise CharacteriseError(f"{cell.name} {related} to {pin} at {corner.name}: "
                                             f"a slew of {slew[pin][s][l]:g} ns is not positive")
-            window = (edge_at + SETTLE_NS - 0.5) - (edge_at - ramp_ns(SLEWS_NS[s]) / 2 - 0.1)
+            window = (IDLE_NS + SETTLE_NS - 0.5) - (IDLE_NS - ramp_ns(SLEWS_NS[s]) / 2 - 0.1)
             joules = -sum(volts * values[f"energy_{source}_{tag}"] for source, volts in sources(cell, corner).items())
             joules -= watts * window * 1e-9
             joules -= sum(level for _, level in event.switched) * LOADS_PF[l] * 1e-12 * vdd ** 2
@@ -684,6 +965,20 @@ class Job:
     netlist: Path
     folder: Path
     kit_root: Path
+    start: dict = None
+    split: Split = None
+
+
+@dataclasses.dataclass
+class Settle:
+    cell: Cell
+    path: tuple
+    corner: Corner
+    netlist: Path
+    nets: list
+    folder: Path
+    kit_root: Path
+    split: Split = None
 
 
 def run_job(job):
@@ -691,12 +986,32 @@ def run_job(job):
     if job.related is None:
         deck = bias_deck(job.cell, job.corner, job.netlist.resolve(), models)
     else:
-        deck = event_deck(job.cell, job.related, job.corner, job.netlist.resolve(), models, job.part)
+        deck = event_deck(job.cell, job.related, job.corner, job.netlist.resolve(), models, job.part, job.start,
+                          job.split)
     text, seconds = run_deck(job.folder, deck, job.kit_root)
     values = parse_measures(text, wanted_measures(deck))
     if job.related is None:
         return bias_capacitance(job.cell, job.corner, values), seconds
+    if job.split and job.part != "cap":
+        values = joined(job.cell, job.corner, job.part, values)
     return values, seconds
+
+
+def run_settle(job):
+    """{(net, load index): volts} at the moment the event decks start from, {source: amperes} before the first move,
+    and seconds."""
+    models = job.kit_root / "libs.tech/ngspice/models/cornerMOShv.lib"
+    deck = settle_deck(job.cell, job.corner, job.netlist.resolve(), models, list(job.path), job.nets, job.split)
+    text, seconds = run_deck(job.folder, deck, job.kit_root)
+    values = parse_measures(text, wanted_measures(deck))
+    tags = [f"settle{l}" for l in range(len(LOADS_PF))]
+    start = {}
+    for k, (net, l, _) in enumerate(settled_nodes(job.cell, job.split, job.nets, "settle", tags)):
+        # A net that the loads share also starts each unsplit copy, such as the capacitance copy.
+        start |= {(net, every): values[f"net_{k}"] for every in ([l] if l is not None else [None, *range(len(tags))])}
+    before = {source: sum(value for name, value in values.items() if name.startswith(f"start_{source}_"))
+              for source in sources(job.cell, job.corner)}
+    return start, before, seconds
 
 
 # LIBERTY
@@ -838,9 +1153,32 @@ def characterise(cell_names, corners, extracted, lef_folder, description_folder,
             raise CharacteriseError(f"{job.netlist} is missing; run signoff extract first")
     if not (Path(kit_root) / "libs.tech/ngspice/.spiceinit").is_file():
         raise CharacteriseError(f"{kit_root} holds no ngspice set-up; is PDK_ROOT right?")
+    netlists = {cell.name: read_netlist(Path(extracted) / f"{cell.name}.spice", cell) for cell in cells}
+
+    # Settled starts
+    # Only a split cell starts its events settled. The others walk every run of moves in each deck, as their figures
+    # were first made, because a settled start moves which of two near-equal events is slowest at some grid points.
+    splits = {cell.name: output_stage(cell, netlists[cell.name]) for cell in cells}
+    settles = {}
+    for job in jobs:
+        if job.related is not None and splits[job.cell.name] and len(path := deck_path(job.cell, job.related, job.part)) > 1:
+            key = (job.cell.name, job.corner.name, tuple(path))
+            folder = Path(run_folder) / job.cell.name / job.corner.name / "settle" / "_".join(
+                "".join(map(str, vector)) for vector in path)
+            settles[key] = Settle(job.cell, tuple(path), job.corner, job.netlist, settled_nets(job.cell, netlists[job.cell.name]),
+                                  folder, Path(kit_root), splits[job.cell.name])
     with ProcessPoolExecutor(max_workers=workers) as pool:
+        settled = dict(zip(settles, pool.map(run_settle, settles.values())))
+        for job in jobs:
+            if job.related is not None and splits[job.cell.name]:
+                job.split = splits[job.cell.name]
+                path = deck_path(job.cell, job.related, job.part)
+                job.start = settled[job.cell.name, job.corner.name, tuple(path)][0] if len(path) > 1 else {}
         outcomes = list(pool.map(run_job, jobs))
-    results, measured, cost = {}, {}, {}
+    cost = {}
+    for (name, corner, _), (_, _, seconds) in settled.items():
+        cost[name, corner] = cost.get((name, corner), 0) + seconds
+    results, measured = {}, {}
     for job, (result, seconds) in zip(jobs, outcomes):
         cost[job.cell.name, job.corner.name] = cost.get((job.cell.name, job.corner.name), 0) + seconds
         if job.related is None:
@@ -848,6 +1186,10 @@ def characterise(cell_names, corners, extracted, lef_folder, description_folder,
         else:
             measured.setdefault((job.corner.name, job.cell.name, job.related), (job, {}))[1].update(result)
     for (corner, name, related), (job, values) in measured.items():
+        for k, event in enumerate(related_events(job.cell, related)):
+            if (name, corner, tuple(path := path_to(job.cell, event.before, event.state))) in settled:
+                before = settled[name, corner, tuple(path)][1]
+                values |= {f"start_{source}_{k}": amperes for source, amperes in before.items()}
         results.setdefault(corner, {}).setdefault(name, {})[related] = event_figures(job.cell, related, job.corner, values)
     texts = {corner.name: library_text(corner, cells, results[corner.name]) for corner in corners}
     Path(lib_folder).mkdir(parents=True, exist_ok=True)
