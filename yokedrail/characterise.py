@@ -1205,7 +1205,7 @@ def cost_report(cost, workers):
              "Characterisation cost", "=====================", "",
              f"This run simulated {len(SLEWS_NS)} slews by {len(LOADS_PF)} loads for every arc, at every corner, "
              f"with {workers} workers of one ngspice thread each. Its ngspice runs took {total / 60:.2f} core-minutes "
-             "in all. The whole library must fit in 40 core-minutes.", "",
+             "in all.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Corner", "     - Core-seconds"]
     for (cell, corner), seconds in sorted(cost.items()):
         lines += [f"   * - {cell}", f"     - {corner}", f"     - {seconds:.1f}"]

@@ -5,7 +5,7 @@ yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing 
 ## Use
 
     make          # builds every view: template files, layouts, LEF, schematics, Liberty, Verilog delays
-    make test     # places and routes the block, runs signoff on what was built, then runs the tests
+    make test     # places and routes the block, runs signoff on what was built, runs the tests, prints the CI budget
 
 `make` needs Python 3.11 (Debian's python3.11 and python3.11-venv), the kit under `$PDK_ROOT` (default /opt/pdk), and the tools on PATH that sign-off uses: KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys and Icarus Verilog. It makes two virtual environments: `.venv` for our own tools and `.venv-hdl21` for the schematics, which are written in Hdl21 with ihp-hdl21. Other targets:
 
@@ -15,6 +15,8 @@ yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing 
 | `make layouts` | builds the template files, layouts, LEF and schematics only, as a planted fault needs |
 | `make views` | copies freshly built views over the committed ones after a change to their sources, and writes the characterisation cost |
 | `make datasheets` | writes the datasheets from the committed views and the bench figures of the last whole signoff run |
+
+`make test` ends with the CI budget from `python -m yokedrail.projection`: each sign-off group's wall time, each bench's core-minutes, and for each stage the runs and core-minutes now and projected for the complete library, beside its budget in `signoff/budget.toml`. The characterisation, block, sign-off and pytest steps record their wall and CPU time under build/stages, and `.ci/run` adds its build and test stages and the whole run.
 
 The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml. A cell described with `drawn = false` has its schematic only. After a change to the sensor's devices, run `.venv/bin/python cells/yo_cscd/yo_cscd.py`, which writes the sensor's stick file; a test checks that the committed file is its output.
 
@@ -28,7 +30,7 @@ The build is incremental: each view is a file target with its true sources, so a
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, the routed block, logic, Liberty against fresh simulation, and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints after the core-minutes that the sensor benches took.
+The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, the routed block, logic, Liberty against fresh simulation, and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints after sign-off.
 
 ## Repository
 
