@@ -105,10 +105,12 @@ block: all
 	$(PYTHON) -m yokedrail.block build/block/rows.def build/gds build/block/rows.gds build/block/rows.png || exit 1; \
 	echo "block: $$(( $$(date +%s) - start )) s wall"
 
-# The tests run after sign-off, because datasheets that quote bench figures are compared with its run.
+# The tests run after sign-off, because datasheets that quote bench figures are compared with its run, and the
+# second simulations measure its waveforms.
+# Tests that share a module fixture carry one xdist_group, so loadgroup runs that fixture on one worker only.
 test: all
 	$(MAKE) signoff
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup tests
 
 SENSOR_BENCHES := cscd_trip cscd_one_gate cscd_req_only cscd_idle
 TIMING_BENCHES := cscd_chain cscd_burst cscd_skew

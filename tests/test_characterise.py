@@ -655,6 +655,10 @@ def test_garbled_lef_on_the_command_line_is_refused(tmp_path, capsys):
     assert [path.name for path in tmp_path.iterdir()] == ["lef"]
 
 
+# Each xdist worker runs a module fixture of its own, so the tests that read this one share a worker.
+TYPICAL_RUN = pytest.mark.xdist_group("characterise_typical")
+
+
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
     """The corner and the yo_inv_x1 group of a typical-corner run on the test netlist."""
@@ -668,18 +672,21 @@ def typical(tmp_path_factory):
     return corners[0], group(library, "cell", "yo_inv_x1")
 
 
+@TYPICAL_RUN
 def test_inverter_arc_is_negative_unate(typical):
     _, cell = typical
     timing = group(group(cell, "pin", "Y"), "timing")
     assert (timing["related_pin"], timing["timing_sense"]) == ("A", "negative_unate")
 
 
+@TYPICAL_RUN
 def test_inverter_rise_delay_grows_with_load(typical):
     _, cell = typical
     rise = group(group(group(cell, "pin", "Y"), "timing"), "cell_rise").get_array("values")
     assert (numpy.diff(rise, axis=1) > 0).all(), rise
 
 
+@TYPICAL_RUN
 def test_internal_energy_is_a_small_positive_share_of_the_load_energy(typical):
     corner, cell = typical
     power = group(group(cell, "pin", "Y"), "internal_power")
@@ -690,6 +697,7 @@ def test_internal_energy_is_a_small_positive_share_of_the_load_energy(typical):
 
 # Coupling through the gate moves energy between the input and the supply from one edge to the other, but
 # short-circuit current can only cost energy, so a whole cycle must be positive at every grid point.
+@TYPICAL_RUN
 def test_internal_energy_of_a_cycle_is_positive_at_every_grid_point(typical):
     _, cell = typical
     power = group(group(cell, "pin", "Y"), "internal_power")
@@ -697,6 +705,7 @@ def test_internal_energy_of_a_cycle_is_positive_at_every_grid_point(typical):
     assert (cycle > 0).all(), cycle
 
 
+@TYPICAL_RUN
 def test_input_capacitance_is_near_the_gate_oxide_estimate(typical):
     _, cell = typical
 
@@ -732,6 +741,7 @@ def small_signal_pf(folder, corner, levels=33):
 
 # A ramp too fast for the output to answer draws the charge that the small-signal capacitance, with the output held
 # still, integrates to over the swing. The two edges differ by more than twice the tolerance, so swapped figures fail.
+@TYPICAL_RUN
 def test_pin_capacitance_matches_a_small_signal_run(typical, tmp_path):
     corner, cell = typical
     reference = small_signal_pf(tmp_path, corner)

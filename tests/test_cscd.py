@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,8 @@ sys.path.insert(0, str(ROOT / "tests" / "cases" / "cscd"))
 
 from cases import CASES  # noqa: E402
 from yokedrail.characterise import load_corners, parse_measures, run_deck  # noqa: E402
-from yokedrail.cscd import main  # noqa: E402
+from yokedrail.cscd import BUSY, CURRENT, EDGE_WINDOW_NS, EDGES, QUIET_NS, STANDING_NS, main  # noqa: E402
+from yokedrail.replay import replay_deck, stopped_at  # noqa: E402
 
 
 def write(folder, case):
@@ -226,13 +226,15 @@ def test_wrong_file_count_is_refused(tmp_path):
 
 
 # SECOND SIMULATION
+# The post script reads the waveforms of sign-off's last whole run, and its figures are compared with ngspice's
+# measures of the same waveforms played back. One short run of the same bench on the same netlist stands in for
+# the whole run at one point.
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "yokedrail.limits.toml"
-SENSOR = ROOT / "build" / "extracted" / "yo_cscd.spice"
-GATE = ROOT / "build" / "extracted" / "yo_cvsl_and2.spice"
 RUNS = ROOT / "build" / "signoff" / "yokedrail" / "spec"
 TYPICAL = "tt_3p30V_25C"
+MEASURED = re.compile(r"^meas \w+ (\w+)", re.M)
 
 
 def typical():
@@ -240,110 +242,194 @@ def typical():
     return corner
 
 
-def extracted():
-    """The extracted netlists that sign-off simulates, extracted again if a clean build has none yet."""
-    for path in (SENSOR, GATE):
-        if not path.is_file():
-            subprocess.run(["signoff", "extract", "signoff/yokedrail.toml", path.stem], cwd=ROOT, check=True)
+def signed_off_file(bench, name):
+    """A file of sign-off's last whole run of a bench at the typical corner."""
+    path = RUNS / bench / TYPICAL / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make signoff first")
+    return path
 
 
-def header(corner):
-    extracted()
-    return [f"* second simulation at {corner.name}",
+def post_figures(capsys, bench, *tables):
+    """The figures that the post script prints for the waveforms of sign-off's last whole run of a bench."""
+    code, figures, printed = run(capsys, bench.removeprefix("cscd_"), *(signed_off_file(bench, table) for table in tables))
+    assert code == 0, printed.err
+    return figures
+
+
+def header(bench, corner):
+    """The corner's models and the netlists that sign-off simulated in its run of the bench."""
+    return [f"* second simulation of {bench} at {corner.name}",
             f".lib {KIT_ROOT / 'libs.tech/ngspice/models/cornerMOShv.lib'} mos_{corner.process}",
-            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {SENSOR}", f".include {GATE}"]
+            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {signed_off_file(bench, 'cells.spice')}"]
 
 
-def signed_off(bench):
-    """The figures that sign-off's last whole run printed for a bench at the typical corner."""
-    log = RUNS / bench / TYPICAL / "post.log"
-    if not log.is_file():
-        pytest.fail(f"{log} is missing: run make signoff first")
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
-
-
-def bench_with_measures(folder, name, lines):
-    """The bench deck at the typical corner, with ngspice measures added after its own commands."""
-    corner = typical()
-    body = (ROOT / "benches" / f"{name}.sp").read_text().replace("{vdd/2}", f"{corner.vdd / 2:g}").splitlines()[1:]
-    at = body.index(".endc")
-    deck = "\n".join(header(corner) + body[:at] + lines + body[at:]) + "\n"
+def measured(folder, deck, lines):
     text, _ = run_deck(folder, deck, KIT_ROOT)
-    return text
+    return parse_measures(text, MEASURED.findall("\n".join(lines)))
 
 
-def test_dc_trip_matches_a_dc_sweep_of_the_bare_sensor(tmp_path):
+def played(folder, bench, table, columns, lines):
+    """ngspice's measures on the waveform that sign-off's run of the bench wrote."""
+    return measured(folder / "played", replay_deck(signed_off_file(bench, table), columns, lines), lines)
+
+
+def short_run(folder, bench, stop_ns, lines):
+    """ngspice's measures of the bench at the typical corner, stopped at stop_ns."""
     corner = typical()
-    lines = header(corner) + ["Vdd vdd 0 {vdd}", "Vreq req 0 0", "Vclr clr 0 0", "Isense 0 sense 0",
-                              "Xsensor sense req clr done vdd 0 yo_cscd", ".control", "dc Isense 0 24u 0.01u",
-                              f"meas dc swept when v(xsensor.busy)={corner.vdd / 2:g} rise=1", ".endc", ".end"]
-    text, _ = run_deck(tmp_path, "\n".join(lines) + "\n", KIT_ROOT)
-    swept_ua = parse_measures(text, ["swept"])["swept"] * 1e6
-    figures = signed_off("cscd_trip")
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    body = stopped_at(deck.replace("{vdd/2}", f"{corner.vdd / 2:g}"), stop_ns).splitlines()[1:]
+    at = body.index(".endc")
+    return measured(folder / "short", "\n".join(header(bench, corner) + body[:at] + lines + body[at:]) + "\n", lines)
+
+
+def test_dc_trip_matches_a_dc_sweep_of_the_bare_sensor(capsys, tmp_path):
+    corner = typical()
+    lines = header("cscd_trip", corner) + [
+        "Vdd vdd 0 {vdd}", "Vreq req 0 0", "Vclr clr 0 0", "Isense 0 sense 0", "Xsensor sense req clr done vdd 0 yo_cscd",
+        ".control", "dc Isense 0 24u 0.01u", f"meas dc swept when v(xsensor.busy)={corner.vdd / 2:g} rise=1", ".endc", ".end"]
+    swept_ua = measured(tmp_path, "\n".join(lines) + "\n", lines)["swept"] * 1e6
+    figures = post_figures(capsys, "cscd_trip", "ramp.txt", "step.txt")
     assert figures["dc_trip_ua"] == pytest.approx(swept_ua, rel=0.02)
     assert figures["step_trip_ua"] == pytest.approx(swept_ua, rel=0.02)
 
 
-def test_one_gate_figures_match_ngspice_measures(tmp_path):
-    text = bench_with_measures(tmp_path, "cscd_one_gate", [
-        "meas tran standing avg i(Vpin) from=36n to=40n", "meas tran rise_top max i(Vpin) from=40n to=60n",
-        "meas tran fall_top max i(Vpin) from=80n to=100n",
-        "meas tran rise_busy when v(xsensor.busy)=1.65 rise=1 from=40n", "meas tran fall_busy when v(xsensor.busy)=1.65 rise=2 from=40n"])
-    found = parse_measures(text, ["standing", "rise_top", "fall_top", "rise_busy", "fall_busy"])
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", subprocess.run(
-        [sys.executable, "-m", "yokedrail.cscd", "one_gate", str(tmp_path / "one_gate.txt")], cwd=ROOT,
-        capture_output=True, text=True, check=True).stdout, re.M)}
-    peak_ua = (min(found["rise_top"], found["fall_top"]) - found["standing"]) * 1e6
-    assert figures["peak_ua"] == pytest.approx(peak_ua, rel=0.02)
-    assert 40e-9 < found["rise_busy"] < 60e-9 and 80e-9 < found["fall_busy"] < 100e-9
-    assert figures["busy_pulses"] == 1
-
-
-def test_request_and_idle_figures_match_ngspice_measures(tmp_path):
-    text = bench_with_measures(tmp_path / "requests", "cscd_req_only", [
-        f"meas tran done{number} when v(done)=1.65 rise={number + 1}" for number in range(4)])
-    dones = parse_measures(text, [f"done{number}" for number in range(4)])
-    assert all(40e-9 + 20e-9 * number < dones[f"done{number}"] < 52e-9 + 20e-9 * number for number in range(4))
-    assert signed_off("cscd_req_only")["missed_done"] == 0
-
-    text = bench_with_measures(tmp_path / "idle", "cscd_idle", [
-        "meas tran quiet find i(Vpin) at=1020n", "meas tran done_high max v(done) from=30.1n to=1750n"])
-    found = parse_measures(text, ["quiet", "done_high"])
-    figures = signed_off("cscd_idle")
-    assert found["done_high"] < 0.1 and figures["false_done"] == 0
-    assert figures["quiescent_ua"] == pytest.approx(abs(found["quiet"]) * 1e6, rel=0.05)
-
-
-def output_measures(names, corner):
-    """ngspice measures of the last 90% crossing of each output after REQ rises, from 10% to 90% of the supply."""
+def edge_measures(half):
+    """The sensed peak over the standing current and BUSY's rise after each input edge of the switching gate."""
     lines = []
-    for name in names:
-        rising = not name.startswith("zb")
-        level = corner.vdd * (0.9 if rising else 0.1)
-        lines.append(f"meas tran cross_{name} when v({name})={level:g} {'rise' if rising else 'fall'}=last from=40n")
+    for edge, column in EDGES.items():
+        lines += [f"meas tran {edge}_at when {column}={half:g} rise=last",
+                  f"let {edge}_before = {edge}_at - {STANDING_NS:g}n",
+                  f"let {edge}_close = {edge}_at + {EDGE_WINDOW_NS:g}n",
+                  f"meas tran {edge}_standing avg i(Vpin) from=$&{edge}_before to=$&{edge}_at",
+                  f"meas tran {edge}_top max i(Vpin) from=$&{edge}_at to=$&{edge}_close",
+                  f"meas tran {edge}_busy when v(xsensor.busy)={half:g} rise=1 from=$&{edge}_at"]
     return lines
 
 
-def test_burst_lag_matches_ngspice_measures(tmp_path):
-    corner = typical()
+def one_gate_figures(found):
+    peak_ua = min(found[f"{edge}_top"] - found[f"{edge}_standing"] for edge in EDGES) * 1e6
+    delays_ns = [(found[f"{edge}_busy"] - found[f"{edge}_at"]) * 1e9 for edge in EDGES]
+    return peak_ua, delays_ns
+
+
+def test_one_gate_figures_match_ngspice_measures(capsys, tmp_path):
+    """The smaller peak, the BUSY pulse of each edge and the longer delay, from the sign-off waveform and from a
+    run that stops at the end of the second edge's window."""
+    lines = edge_measures(typical().vdd / 2)
+    figures = post_figures(capsys, "cscd_one_gate", "one_gate.txt")
+    found = played(tmp_path, "cscd_one_gate", "one_gate.txt", [CURRENT, BUSY, *EDGES.values()], lines)
+    peak_ua, delays_ns = one_gate_figures(found)
+    assert figures["peak_ua"] == pytest.approx(peak_ua, rel=0.02)
+    assert all(0 < delay < EDGE_WINDOW_NS for delay in delays_ns) and figures["busy_pulses"] == 1
+    assert figures["busy_delay_ns"] == pytest.approx(max(delays_ns), abs=0.05)
+
+    stop_ns = max(found[f"{edge}_at"] for edge in EDGES) * 1e9 + EDGE_WINDOW_NS + 1
+    peak_ua, delays_ns = one_gate_figures(short_run(tmp_path, "cscd_one_gate", stop_ns, lines))
+    assert figures["peak_ua"] == pytest.approx(peak_ua, rel=0.02)
+    assert figures["busy_delay_ns"] == pytest.approx(max(delays_ns), abs=0.05)
+
+
+def request_measures(half, count):
+    """REQ's rise and fall and DONE's first rise after REQ in each request."""
+    lines = []
+    for number in range(1, count + 1):
+        lines += [f"meas tran request{number} when v(req)={half:g} rise={number}",
+                  f"meas tran finish{number} when v(req)={half:g} fall={number}",
+                  f"meas tran done{number} when v(done)={half:g} rise=1 from=$&request{number}"]
+    return lines
+
+
+def idle_measures(half):
+    """The sensed current a microsecond after each input's last fall, and DONE's highest after CLR's last fall."""
+    lines = [f"meas tran clear when v(clr)={half:g} fall=last", "meas tran done_high max v(done) from=$&clear"]
+    for column in ("a_b", "b_b"):
+        lines += [f"meas tran last_{column} when v({column})={half:g} fall=last",
+                  f"let quiet_{column} = last_{column} + {QUIET_NS:g}n",
+                  f"meas tran current_{column} find i(Vpin) at=$&quiet_{column}"]
+    return lines
+
+
+def quiescent_ua(found):
+    later = max(("a_b", "b_b"), key=lambda column: found[f"last_{column}"])
+    return abs(found[f"current_{later}"]) * 1e6
+
+
+def test_request_and_idle_figures_match_ngspice_measures(capsys, tmp_path):
+    """DONE inside every request and the longest delay, the sensed current a microsecond after the last input edge,
+    and DONE held low while idle, from the sign-off waveforms. The short runs stop as the first request ends and
+    just after the idle microsecond."""
+    half = typical().vdd / 2
+    figures = post_figures(capsys, "cscd_req_only", "req_only.txt")
+    found = played(tmp_path / "requests", "cscd_req_only", "req_only.txt", ["v(req)", "v(done)"],
+                   request_measures(half, int(figures["requests"])))
+    delays = [found[f"done{number}"] - found[f"request{number}"] for number in range(1, int(figures["requests"]) + 1)]
+    assert all(0 < delay < found[f"finish{number}"] - found[f"request{number}"] for number, delay in enumerate(delays, 1))
+    assert figures["missed_done"] == 0 and figures["requests"] == 4
+    assert figures["done_delay_ns"] == pytest.approx(max(delays) * 1e9, abs=0.05)
+    first = short_run(tmp_path / "requests", "cscd_req_only", found["finish1"] * 1e9 + 1, request_measures(half, 1))
+    assert (first["done1"] - first["request1"]) * 1e9 == pytest.approx(delays[0] * 1e9, abs=0.05)
+
+    figures = post_figures(capsys, "cscd_idle", "idle.txt")
+    columns = [CURRENT, "v(done)", "v(clr)", "v(a_b)", "v(b_b)"]
+    found = played(tmp_path / "idle", "cscd_idle", "idle.txt", columns, idle_measures(half))
+    assert found["done_high"] < 0.1 and figures["false_done"] == 0
+    assert figures["quiescent_ua"] == pytest.approx(quiescent_ua(found), rel=0.05)
+    stop_ns = max(found["last_a_b"], found["last_b_b"]) * 1e9 + QUIET_NS + 1
+    again = short_run(tmp_path / "idle", "cscd_idle", stop_ns, idle_measures(half))
+    assert again["done_high"] < 0.1
+    assert figures["quiescent_ua"] == pytest.approx(quiescent_ua(again), rel=0.05)
+
+
+def output_measures(names, half, window):
+    """The last 90% crossing of each output from 10% to 90% of the supply within the window."""
+    lines = []
+    for name in names:
+        rising = not name.startswith("zb")
+        level = 2 * half * (0.9 if rising else 0.1)
+        lines.append(f"meas tran cross_{name} when v({name})={level:g} {'rise' if rising else 'fall'}=last {window}")
+    return lines
+
+
+def handshake_measures(names, half):
+    """The last output crossing and DONE's rise in the first handshake after CLR falls."""
+    return [f"meas tran clear when v(clr)={half:g} fall=last", f"meas tran request when v(req)={half:g} rise=1",
+            f"meas tran finish when v(req)={half:g} fall=1", f"meas tran done_at when v(done)={half:g} rise=1 from=$&request",
+            *output_measures(names, half, "from=$&clear to=$&finish")]
+
+
+def last_output(found, names):
+    return max(found[f"cross_{name}"] for name in names)
+
+
+def test_burst_lag_matches_ngspice_measures(capsys, tmp_path):
+    """DONE's rise after the last output edge, from the sign-off waveform and from a run that stops as REQ falls."""
+    half = typical().vdd / 2
     names = [f"z{number}" for number in range(1, 17)] + [f"zb{number}" for number in range(1, 17)]
-    text = bench_with_measures(tmp_path, "cscd_burst", output_measures(names, corner) + [
-        f"meas tran done_at when v(done)={corner.vdd / 2:g} rise=1 from=40n"])
-    found = parse_measures(text, [f"cross_{name}" for name in names] + ["done_at"])
-    lag_ns = (found["done_at"] - max(found[f"cross_{name}"] for name in names)) * 1e9
-    assert signed_off("cscd_burst")["lag_ns"] == pytest.approx(lag_ns, abs=0.05)
+    lines = handshake_measures(names, half)
+    lag_ns = post_figures(capsys, "cscd_burst", "burst.txt")["lag_ns"]
+    found = played(tmp_path, "cscd_burst", "burst.txt", ["v(req)", "v(done)", "v(clr)", *(f"v({name})" for name in names)], lines)
+    assert lag_ns == pytest.approx((found["done_at"] - last_output(found, names)) * 1e9, abs=0.05)
+
+    again = short_run(tmp_path, "cscd_burst", found["finish"] * 1e9 + 0.5, lines)
+    assert lag_ns == pytest.approx((again["done_at"] - last_output(again, names)) * 1e9, abs=0.05)
 
 
-def test_chain_margins_match_ngspice_measures(tmp_path):
-    corner = typical()
+def test_chain_margins_match_ngspice_measures(capsys, tmp_path):
+    """DONE's rise after the last output edge and after the sensed current's last fall through the trip, from the
+    sign-off waveform and from a run that stops as REQ falls, before the trip ramp."""
+    half = typical().vdd / 2
     names = [f"z{number}" for number in range(1, 9)] + [f"zb{number}" for number in range(1, 9)]
-    figures = signed_off("cscd_chain")
-    text = bench_with_measures(tmp_path, "cscd_chain", output_measures(names, corner) + [
-        f"meas tran done_at when v(done)={corner.vdd / 2:g} rise=1 from=40n",
-        f"meas tran current_at when i(Vpin)={figures['dc_trip_ua'] * 1e-6:g} fall=last from=40n to=80n"])
-    found = parse_measures(text, [f"cross_{name}" for name in names] + ["done_at", "current_at"])
-    assert figures["margin_output_ns"] == pytest.approx((found["done_at"] - max(found[f"cross_{name}"] for name in names)) * 1e9, abs=0.05)
-    assert figures["margin_current_ns"] == pytest.approx((found["done_at"] - found["current_at"]) * 1e9, abs=0.05)
+    figures = post_figures(capsys, "cscd_chain", "chain.txt")
+    lines = handshake_measures(names, half) + [
+        f"meas tran current_at when i(Vpin)={figures['dc_trip_ua'] * 1e-6:g} fall=last from=$&clear to=$&finish"]
+    columns = [CURRENT, "v(req)", "v(done)", "v(clr)", *(f"v({name})" for name in names)]
+    found = played(tmp_path, "cscd_chain", "chain.txt", columns, lines)
+    again = short_run(tmp_path, "cscd_chain", found["finish"] * 1e9 + 0.5, lines)
+    for measures in (found, again):
+        output_ns = (measures["done_at"] - last_output(measures, names)) * 1e9
+        assert figures["margin_output_ns"] == pytest.approx(output_ns, abs=0.05)
+        assert figures["margin_current_ns"] == pytest.approx((measures["done_at"] - measures["current_at"]) * 1e9, abs=0.05)
 
 
 def skew_generator():
@@ -358,31 +444,38 @@ def test_skew_deck_is_the_generator_output():
     assert module.deck() == (ROOT / "benches" / "cscd_skew.sp").read_text(), "benches/cscd_skew.sp is stale: run the generator"
 
 
-def test_skew_points_match_ngspice_measures(tmp_path):
-    """Three leads of the sweep, measured by ngspice in the same run as the script reads."""
-    module = skew_generator()
-    module.LEADS_NS = [0.0, 3.0, 6.0]
-    corner = typical()
-    body = module.deck().replace("{vdd/2}", f"{corner.vdd / 2:g}").splitlines()[1:]
-    at = body.index(".endc")
-    lines, names = [], []
-    for number in range(3):
+def skew_measures(module, count, half):
+    """DONE's rise and the last crossing of z1, zb1, z2 and zb2 in each of the first count handshakes."""
+    lines = []
+    for number in range(count):
         start = module.FIRST_NS + module.PERIOD_NS * number
         window = f"from={start}n to={start + module.REQUEST_NS}n"
-        lines.append(f"meas tran done{number} when v(done)={corner.vdd / 2:g} rise=1 {window}")
+        lines.append(f"meas tran done{number} when v(done)={half:g} rise=1 {window}")
         # The even handshakes take 10+10 to 01+01, so z1 falls and z2 rises, and the odd ones the reverse.
         for output, rising in (("z1", number % 2), ("zb1", 1 - number % 2), ("z2", 1 - number % 2), ("zb2", number % 2)):
-            level = corner.vdd * (0.9 if rising else 0.1)
+            level = 2 * half * (0.9 if rising else 0.1)
             lines.append(f"meas tran {output}_{number} when v({output})={level:g} {'rise' if rising else 'fall'}=last {window}")
-            names.append(f"{output}_{number}")
-    deck = "\n".join(header(corner) + body[:at] + lines + body[at:]) + "\n"
-    text, _ = run_deck(tmp_path, deck, KIT_ROOT)
-    found = parse_measures(text, [f"done{number}" for number in range(3)] + names)
-    margins = [(found[f"done{number}"] - max(found[name] for name in names if name.endswith(f"_{number}"))) * 1e9
-               for number in range(3)]
-    printed = subprocess.run([sys.executable, "-m", "yokedrail.cscd", "skew", str(tmp_path / "skew.txt")], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", printed, re.M)}
-    assert figures["points"] == 3
+    return lines
+
+
+def skew_margins(found, count):
+    return [(found[f"done{number}"] - max(found[f"{output}_{number}"] for output in ("z1", "zb1", "z2", "zb2"))) * 1e9
+            for number in range(count)]
+
+
+def test_skew_points_match_ngspice_measures(capsys, tmp_path):
+    """Every lead of the sweep from the sign-off waveform, and the first lead again in a run that stops after it."""
+    module = skew_generator()
+    half = typical().vdd / 2
+    figures = post_figures(capsys, "cscd_skew", "skew.txt")
+    count = len(module.LEADS_NS)
+    found = played(tmp_path, "cscd_skew", "skew.txt", ["v(done)", "v(z1)", "v(zb1)", "v(z2)", "v(zb2)"],
+                   skew_measures(module, count, half))
+    margins = skew_margins(found, count)
+    assert figures["points"] == count
     assert figures["early_done"] == sum(margin < 0 for margin in margins)
     assert figures["least_margin_ns"] == pytest.approx(min(margins), abs=0.05)
+
+    stop_ns = module.FIRST_NS + module.REQUEST_NS + 1
+    first, = skew_margins(short_run(tmp_path, "cscd_skew", stop_ns, skew_measures(module, 1, half)), 1)
+    assert first == pytest.approx(margins[0], abs=0.05)

@@ -15,7 +15,6 @@ from yokedrail.level import LevelError, high_figures, hold_figures, main, read_w
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT_ROOT / "libs.tech/ngspice/models/cornerMOShv.lib"
 LIMITS = ROOT / "signoff" / "yokedrail.limits.toml"
-EXTRACTED = ROOT / "build" / "extracted" / "yo_cvsl_and2.spice"
 CASES = ROOT / "tests" / "cases" / "level"
 TABLES = ROOT / "tests" / "cases" / "waveform"
 VDD = 3.0
@@ -205,30 +204,42 @@ def test_refused_table_prints_one_error_line_and_no_figure(capsys, measure, case
 
 # SECOND SIMULATION
 
+RUN = ROOT / "build" / "signoff" / "yokedrail" / "spec" / "cvsl_level" / "tt_3p30V_25C"
+
+
+def signed_off_file(name):
+    path = RUN / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make signoff first")
+    return path
+
+
 def with_header(deck, corner):
     title, *body = deck.splitlines()
     header = [f".lib {MODELS} mos_{corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-              f".include {EXTRACTED}"]
+              f".include {signed_off_file('cells.spice')}"]
     return "\n".join([title, *header, *body]) + "\n"
 
 
 def plain_deck(vdd):
-    """Word 11 and then word 10 after a reset, each after a spacer, with ngspice's own measures."""
+    """Word 11 and then word 10 after a reset, each after a spacer, with ngspice's own measures.
+
+    Words and spacers last 20 ns, not the bench's 100 ns, which moves the levels at tt by less than 1 mV."""
     half = 0.5 * vdd
     return f"""* yo_cvsl_and2 edges measured by ngspice
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vidd idd 0 pwl(0 0 10n 0.8)
-Va a 0 pwl(0 0 220n 0 220.1n {vdd} 320n {vdd} 320.1n 0 420n 0 420.1n {vdd})
-Va_b a_b 0 pwl(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
-Vb b 0 pwl(0 0 220n 0 220.1n {vdd} 320n {vdd} 320.1n 0)
-Vb_b b_b 0 pwl(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0 420n 0 420.1n {vdd})
+Va a 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd})
+Va_b a_b 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
+Vb b 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0)
+Vb_b b_b 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 100n 0 100.1n {vdd})
 Xcell a a_b b b_b z zb idd vdd 0 yo_cvsl_and2
 Cz z 0 12.3f
 Czb zb 0 12.3f
 .control
-tran 5p 440n
-meas tran z_cross when v(z)={half} rise=1 td=200n
-meas tran zb_cross when v(zb)={half} rise=1 td=200n
+tran 5p 110n
+meas tran z_cross when v(z)={half} rise=1 td=50n
+meas tran zb_cross when v(zb)={half} rise=1 td=50n
 let z_read = z_cross + 1n
 let zb_read = zb_cross + 1n
 meas tran z_level find v(z) at=$&z_read
@@ -239,11 +250,9 @@ meas tran zb_level find v(zb) at=$&zb_read
 
 
 def test_figure_agrees_with_plain_measures_of_a_second_simulation(tmp_path):
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run signoff extract signoff/yokedrail.toml yo_cvsl_and2"
+    """The post script's levels of sign-off's last whole run against ngspice's measures of a short run of one gate."""
     corner, = [corner for corner in load_corners(LIMITS) if corner.process == "tt"]
-    bench = with_header((ROOT / "benches" / "cvsl_level.sp").read_text(), corner)
-    run_deck(tmp_path / "bench", bench, KIT_ROOT)
-    figures = high_figures(read_waveform(tmp_path / "bench" / "cvsl_level.txt"))
+    figures = high_figures(read_waveform(signed_off_file("cvsl_level.txt")))
     text, _ = run_deck(tmp_path / "plain", with_header(plain_deck(corner.vdd), corner), KIT_ROOT)
     plain = parse_measures(text, ["z_level", "zb_level"])
     # Reading 0.5 ns or 2 ns after the crossing moves the level by about 0.2 V.

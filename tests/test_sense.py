@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,12 +10,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from yokedrail.characterise import load_corners, parse_measures, run_deck  # noqa: E402
-from yokedrail.sense import LEAD_NS, STANDING_NS, WINDOW_NS, main, measure, read_sensed  # noqa: E402
+from yokedrail.replay import replay_deck  # noqa: E402
+from yokedrail.sense import LEAD_NS, SENSED, STANDING_NS, TRIGGERS, WINDOW_NS, main, measure, read_sensed  # noqa: E402
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "yokedrail.limits.toml"
 BENCH = ROOT / "benches" / "cvsl_sense.sp"
-NETLIST = ROOT / "build" / "extracted" / "yo_cvsl_and2.spice"
 CASES = ROOT / "tests" / "cases" / "sense"
 TABLES = ROOT / "tests" / "cases" / "waveform"
 TYPICAL, SLOW = "tt_3p30V_25C", "ss_3p00V_125C"
@@ -87,11 +86,23 @@ def test_refused_table_prints_one_error_line_and_no_figure(capsys, case):
 
 
 # SECOND SIMULATION
+# The loaded pulses are those of sign-off's last whole run of the bench, measured by the post script and by ngspice
+# on the same waveform played back. The ideal-source run is the short independent run.
+
+RUN = ROOT / "build" / "signoff" / "yokedrail" / "spec" / "cvsl_sense" / TYPICAL
+
+
+def signed_off_file(name):
+    path = RUN / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make signoff first")
+    return path
+
 
 def header(corner):
     return [f"* {BENCH.name} at {corner.name}",
             f".lib {KIT_ROOT / 'libs.tech/ngspice/models/cornerMOShv.lib'} mos_{corner.process}",
-            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {NETLIST}"]
+            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {signed_off_file('cells.spice')}"]
 
 
 def measures(edges, current):
@@ -108,12 +119,13 @@ def measures(edges, current):
     return lines
 
 
-def loaded_deck(corner):
-    """The bench itself, which writes its waveform for the post script and also measures the pulses in ngspice."""
-    body = BENCH.read_text().splitlines()[1:]
-    at = body.index(".endc")
-    edges = [(edge, trigger, corner.vdd / 2) for edge, trigger in (("rise", "v(a)"), ("fall", "v(a_b)"))]
-    return "\n".join(header(corner) + body[:at] + measures(edges, "i(Vsensed)") + body[at:]) + "\n"
+def edges(corner):
+    return [(edge, trigger, corner.vdd / 2) for edge, trigger in (("rise", "v(a)"), ("fall", "v(a_b)"))]
+
+
+def played_deck(corner):
+    """The sign-off run's waveform of the bench, played back and measured by ngspice."""
+    return replay_deck(signed_off_file("sense.txt"), [SENSED, *TRIGGERS.values()], measures(edges(corner), SENSED))
 
 
 def ideal_deck(corner):
@@ -121,25 +133,27 @@ def ideal_deck(corner):
     stimulus = [line.replace(" sense ", " idd ") for line in BENCH.read_text().splitlines()
                 if re.match(r"(Vdd|Va|Va_b|Vb|Vb_b|X1|Cz|Czb) ", line)]
     lines = header(corner) + stimulus + ["Vidd idd 0 0.8", ".control", "tran 5p 195n 0 10p"]
-    edges = [(edge, trigger, corner.vdd / 2) for edge, trigger in (("rise", "v(a)"), ("fall", "v(a_b)"))]
-    return "\n".join(lines + measures(edges, "i(Vidd)") + [".endc", ".end", ""])
+    return "\n".join(lines + measures(edges(corner), "i(Vidd)") + [".endc", ".end", ""])
+
+
+# Each xdist worker runs a module fixture of its own, so the tests that read this one share a worker.
+TYPICAL_RUNS = pytest.mark.xdist_group("sense_typical_runs")
 
 
 @pytest.fixture(scope="module")
 def typical_runs(tmp_path_factory):
-    """Both pulses of the bench at the typical corner, and the ngspice measures of the ideal-source run."""
-    if not NETLIST.is_file():
-        subprocess.run(["signoff", "extract", "signoff/yokedrail.toml", "yo_cvsl_and2"], cwd=ROOT, check=True)
+    """Both pulses of the sign-off run at the typical corner, and the ngspice measures of that run and of the
+    ideal-source run."""
     corner, = [corner for corner in load_corners(LIMITS) if corner.name == TYPICAL]
     found = {}
-    for name, deck in (("ideal", ideal_deck(corner)), ("loaded", loaded_deck(corner))):
-        folder = tmp_path_factory.mktemp(name)
-        text, _ = run_deck(folder, deck, KIT_ROOT)
+    for name, deck in (("ideal", ideal_deck(corner)), ("loaded", played_deck(corner))):
+        text, _ = run_deck(tmp_path_factory.mktemp(name), deck, KIT_ROOT)
         found[name] = parse_measures(text, re.findall(r"^meas tran (\S+)", deck, re.M))
-    waveform = read_sensed(folder / "sense.txt")
+    waveform = read_sensed(signed_off_file("sense.txt"))
     return {edge: measure(waveform, edge) for edge in ("rise", "fall")}, found
 
 
+@TYPICAL_RUNS
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_sensed_charge_matches_the_ideal_source_run(typical_runs, edge):
     pulses, runs = typical_runs
@@ -151,6 +165,7 @@ def test_sensed_charge_matches_the_ideal_source_run(typical_runs, edge):
 # The first-size gate's pulse was about 2.5 ns wide, and the loaded SENSE node kept about two thirds of its
 # peak. The restored gate's falling-edge pulse is about 0.9 ns wide and the node keeps 0.44 of it, so that case
 # is a listed miss (signoff/pending, plan:miss:sense_peak_ideal_ratio).
+@TYPICAL_RUNS
 @pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=pytest.mark.xfail(
     strict=True, reason="the loaded node keeps 0.44 of the ideal-source peak of a 0.9 ns pulse"))])
 def test_sensed_peak_lies_below_the_ideal_source_peak(typical_runs, edge):
@@ -160,8 +175,10 @@ def test_sensed_peak_lies_below_the_ideal_source_peak(typical_runs, edge):
     assert 0.5 < pulses[edge].peak_ua / peak_ua < 1.0, (pulses[edge].peak_ua, peak_ua)
 
 
+@TYPICAL_RUNS
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_sensed_peak_and_charge_match_ngspice_measures_of_the_same_bench(typical_runs, edge):
+    """The post script's pulse against ngspice's measures of the same sign-off waveform."""
     pulses, runs = typical_runs
     loaded = runs["loaded"]
     peak_ua = (loaded[f"{edge}_top"] - loaded[f"{edge}_standing"]) * 1e6

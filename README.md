@@ -16,7 +16,7 @@ yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing 
 | `make views` | copies freshly built views over the committed ones after a change to their sources, and writes the characterisation cost |
 | `make datasheets` | writes the datasheets from the committed views and the bench figures of the last whole signoff run |
 
-The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml. A cell described with `drawn = false` has its schematic only. After a change to the sensor's devices, run `.venv/bin/python cells/yo_cscd/yo_cscd.py`, which writes the sensor's stick file; a test checks that the committed file is its output.
+The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. The tests run on as many pytest-xdist workers. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml. A cell described with `drawn = false` has its schematic only. After a change to the sensor's devices, run `.venv/bin/python cells/yo_cscd/yo_cscd.py`, which writes the sensor's stick file; a test checks that the committed file is its output.
 
 `make block` takes its floorplan from three variables, named and meant as in the OpenROAD flow scripts and given like `make block CORE_UTILIZATION=50`. Their defaults give the block its five rows of 140 sites. The sensor yo_cscd spans two rows and 96 sites, so a core narrower than that stops the flow in place_double_height.
 
@@ -29,6 +29,8 @@ The build is incremental: each view is a file target with its true sources, so a
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we built: DRC and LVS in the kit's decks, extraction, LEF, abutment, the routed block, logic, Liberty against fresh simulation, and our benches. Its configuration is `signoff/yokedrail.toml`, which includes the locked specification `signoff/yokedrail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet stands in `signoff/pending`, which `make test` prints after the core-minutes that the sensor benches took.
+
+The tests' second simulations read the last whole signoff run under build/signoff/yokedrail/spec, so `make test` runs signoff first, and a test fails plainly when that run is missing. They compare the figures that the post scripts printed with ngspice's measures of the same waveforms played back (`yokedrail.replay`), and with a short run of just the part of a bench that a figure needs.
 
 ## Repository
 
