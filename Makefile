@@ -108,10 +108,12 @@ build-block:
 	grep '^block ' build/block/rows.log
 	$(PYTHON) -m yokedrail.block build/block/rows.def build/gds build/block/rows.gds build/block/rows.png
 
-# The tests run after sign-off, because datasheets that quote bench figures are compared with its run.
+# The tests run after sign-off, because datasheets that quote bench figures are compared with its run, and the
+# second simulations measure its waveforms.
+# Tests that share a module fixture carry one xdist_group, so loadgroup runs that fixture on one worker only.
 test: all
 	$(MAKE) signoff
-	$(STAGE) pytest -- $(PYTHON) -m pytest -q tests
+	$(STAGE) pytest -- $(PYTHON) -m pytest -q -n $(WORKERS) --dist loadgroup tests
 	$(PYTHON) -m yokedrail.projection
 
 signoff: all block
