@@ -51,40 +51,26 @@ Czb8 zb8 0 12.3f
 
 * IDLE GATES
 * They take the reset token and hold it through the spacer.
-X9 0 a_b 0 b_b z9 zb9 sense vdd 0 yo_cvsl_and2
-X10 0 a_b 0 b_b z10 zb10 sense vdd 0 yo_cvsl_and2
-X11 0 a_b 0 b_b z11 zb11 sense vdd 0 yo_cvsl_and2
-X12 0 a_b 0 b_b z12 zb12 sense vdd 0 yo_cvsl_and2
-X13 0 a_b 0 b_b z13 zb13 sense vdd 0 yo_cvsl_and2
-X14 0 a_b 0 b_b z14 zb14 sense vdd 0 yo_cvsl_and2
-X15 0 a_b 0 b_b z15 zb15 sense vdd 0 yo_cvsl_and2
-X16 0 a_b 0 b_b z16 zb16 sense vdd 0 yo_cvsl_and2
+* X9 stands for the eight idle gates. They share every node, so Fidle adds seven copies of its current
+* into SENSE.
+X9 0 a_b 0 b_b z9 zb9 idle_idd vdd 0 yo_cvsl_and2
+Vidle idle_idd sense 0
+Fidle 0 sense Vidle 7
 Cz9 z9 0 12.3f
-Cz10 z10 0 12.3f
-Cz11 z11 0 12.3f
-Cz12 z12 0 12.3f
-Cz13 z13 0 12.3f
-Cz14 z14 0 12.3f
-Cz15 z15 0 12.3f
-Cz16 z16 0 12.3f
 Czb9 zb9 0 12.3f
-Czb10 zb10 0 12.3f
-Czb11 zb11 0 12.3f
-Czb12 zb12 0 12.3f
-Czb13 zb13 0 12.3f
-Czb14 zb14 0 12.3f
-Czb15 zb15 0 12.3f
-Czb16 zb16 0 12.3f
 
 * IDEAL CURRENT INTO SENSE
 * After the token a ramp up over 0.3 us and down over 0.3 us gives the DC trip.
 Vramp_shape ramp_shape 0 pwl(0 0 100n 0 400n 1 700n 0)
 Bramp 0 sense I = 24u * v(ramp_shape)
 
+* TIME STEP
+* Every edge and BUSY flip sets its own step, so the limit of 5 ns only holds on the slow ramp.
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 730n 0 0.5n
+tran 0.1n 730n 0 5n
 rusage time
 wrdata chain.txt i(Vpin) v(xsensor.busy) v(req) v(done) v(clr) v(vdd) v(ramp_shape) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(z7) v(z8) v(zb1) v(zb2) v(zb3) v(zb4) v(zb5) v(zb6) v(zb7) v(zb8)
 .endc

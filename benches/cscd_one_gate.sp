@@ -30,61 +30,27 @@ Cz1 z1 0 12.3f
 Czb1 zb1 0 12.3f
 
 * IDLE GATES
-X2 0 a_b 0 b_b z2 zb2 sense vdd 0 yo_cvsl_and2
-X3 0 a_b 0 b_b z3 zb3 sense vdd 0 yo_cvsl_and2
-X4 0 a_b 0 b_b z4 zb4 sense vdd 0 yo_cvsl_and2
-X5 0 a_b 0 b_b z5 zb5 sense vdd 0 yo_cvsl_and2
-X6 0 a_b 0 b_b z6 zb6 sense vdd 0 yo_cvsl_and2
-X7 0 a_b 0 b_b z7 zb7 sense vdd 0 yo_cvsl_and2
-X8 0 a_b 0 b_b z8 zb8 sense vdd 0 yo_cvsl_and2
-X9 0 a_b 0 b_b z9 zb9 sense vdd 0 yo_cvsl_and2
-X10 0 a_b 0 b_b z10 zb10 sense vdd 0 yo_cvsl_and2
-X11 0 a_b 0 b_b z11 zb11 sense vdd 0 yo_cvsl_and2
-X12 0 a_b 0 b_b z12 zb12 sense vdd 0 yo_cvsl_and2
-X13 0 a_b 0 b_b z13 zb13 sense vdd 0 yo_cvsl_and2
-X14 0 a_b 0 b_b z14 zb14 sense vdd 0 yo_cvsl_and2
-X15 0 a_b 0 b_b z15 zb15 sense vdd 0 yo_cvsl_and2
-X16 0 a_b 0 b_b z16 zb16 sense vdd 0 yo_cvsl_and2
+* X2 stands for the fifteen idle gates. They share every node, so Fidle adds fourteen copies of its
+* current into SENSE. In a mismatch sample the copies carry X2's own mismatch.
+X2 0 a_b 0 b_b z2 zb2 idle_idd vdd 0 yo_cvsl_and2
+Vidle idle_idd sense 0
+Fidle 0 sense Vidle 14
 Cz2 z2 0 12.3f
 Czb2 zb2 0 12.3f
-Cz3 z3 0 12.3f
-Czb3 zb3 0 12.3f
-Cz4 z4 0 12.3f
-Czb4 zb4 0 12.3f
-Cz5 z5 0 12.3f
-Czb5 zb5 0 12.3f
-Cz6 z6 0 12.3f
-Czb6 zb6 0 12.3f
-Cz7 z7 0 12.3f
-Czb7 zb7 0 12.3f
-Cz8 z8 0 12.3f
-Czb8 zb8 0 12.3f
-Cz9 z9 0 12.3f
-Czb9 zb9 0 12.3f
-Cz10 z10 0 12.3f
-Czb10 zb10 0 12.3f
-Cz11 z11 0 12.3f
-Czb11 zb11 0 12.3f
-Cz12 z12 0 12.3f
-Czb12 zb12 0 12.3f
-Cz13 z13 0 12.3f
-Czb13 zb13 0 12.3f
-Cz14 z14 0 12.3f
-Czb14 zb14 0 12.3f
-Cz15 z15 0 12.3f
-Czb15 zb15 0 12.3f
-Cz16 z16 0 12.3f
-Czb16 zb16 0 12.3f
 
 * IDEAL CURRENT INTO SENSE
 * A ramp up over 0.3 us and down over 0.3 us gives the DC trip that the peak is compared with.
 Vramp_shape ramp_shape 0 pwl(0 0 120n 0 420n 1 720n 0)
 Bramp 0 sense I = 24u * v(ramp_shape)
 
+* TIME STEP
+* Every edge and BUSY flip sets its own step, so the limit of 1 ns only holds on the slow ramp.
+* Keep it at 1 ns. With 5 ns, mismatch sample 3 stopped with "timestep too small" as BUSY fell on the ramp.
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 750n 0 0.5n
+tran 0.1n 750n 0 1n
 rusage time
 wrdata one_gate.txt i(Vpin) v(xsensor.busy) v(vdd) v(ramp_shape) v(a1) v(a_b1) v(z1)
 .endc

@@ -7,6 +7,7 @@ FIRST_NS = 40
 PERIOD_NS = 25
 REQUEST_NS = 18
 EDGE_NS = 0.1
+STEP_LIMIT_NS = 2
 TOKENS = {"10": {"1": 1, "0": 0}, "01": {"1": 0, "0": 1}}
 
 
@@ -73,15 +74,22 @@ def deck():
         "",
         "* SENSED GATES",
         "* The high bit x1 & y1 and the low bit x0 & y0, and fourteen idle gates that hold the reset token.",
+        "* X3 stands for the idle gates. They share every node, so Fidle adds thirteen copies of its current",
+        "* into SENSE.",
         "X1 x1 x1_b y1 y1_b z1 zb1 sense vdd 0 yo_cvsl_and2",
         "X2 x0 x0_b y0 y0_b z2 zb2 sense vdd 0 yo_cvsl_and2",
-        *(f"X{k} 0 a_b 0 b_b z{k} zb{k} sense vdd 0 yo_cvsl_and2" for k in range(3, 17)),
-        *(f"C{name}{k} {name}{k} 0 12.3f" for k in range(1, 17) for name in ("z", "zb")),
+        "X3 0 a_b 0 b_b z3 zb3 idle_idd vdd 0 yo_cvsl_and2",
+        "Vidle idle_idd sense 0",
+        "Fidle 0 sense Vidle 13",
+        *(f"C{name}{k} {name}{k} 0 12.3f" for k in range(1, 4) for name in ("z", "zb")),
+        "",
+        "* TIME STEP",
+        f"* Every edge and BUSY flip sets its own step, so the limit of {STEP_LIMIT_NS:g} ns only holds between handshakes.",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 0.1n {FIRST_NS + PERIOD_NS * len(LEADS_NS)}n 0 0.5n",
+        f"tran 0.1n {FIRST_NS + PERIOD_NS * len(LEADS_NS)}n 0 {STEP_LIMIT_NS:g}n",
         "rusage time",
         "wrdata skew.txt v(req) v(done) v(clr) v(vdd) v(xsensor.busy) v(z1) v(zb1) v(z2) v(zb2)",
         ".endc",

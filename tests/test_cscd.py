@@ -225,6 +225,18 @@ def test_wrong_file_count_is_refused(tmp_path):
     assert raised.value.code == 2
 
 
+# STAND-IN LOAD
+
+@pytest.mark.parametrize("bench, idle", [("cscd_one_gate", 15), ("cscd_chain", 8), ("cscd_skew", 14)])
+def test_the_stand_in_carries_every_idle_gate(bench, idle):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    pins = re.findall(r"^X\d+ 0 a_b 0 b_b \S+ \S+ (\S+) vdd 0 yo_cvsl_and2$", text, re.M)
+    copies = re.findall(r"^Fidle 0 sense Vidle (\d+)$", text, re.M)
+    assert pins == ["idle_idd"], f"{bench}: idle gates {pins} besides the one that stands in"
+    assert re.search(r"^Vidle idle_idd sense 0$", text, re.M), f"{bench}: the stand-in's current is not metered into SENSE"
+    assert [1 + int(count) for count in copies] == [idle]
+
+
 # SECOND SIMULATION
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
