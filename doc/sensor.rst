@@ -324,33 +324,518 @@ Cost
 
 Each sensor deck ends its analyses with ``rusage time``, and ``make signoff`` prints the sum of ngspice's
 analysis times with ``python -m yokedrail.benchcost``, once for the four first benches and once for the timing
-benches. The figure grows when other jobs share the cores.
+benches. ngspice counts this time on the clock, so it grows when other jobs share the cores.
+
+Most of a run goes to evaluating the device models. In one cscd_req_only run they took 57 of the 68 s, so a deck
+costs its transistor count times its Newton iterations. The extracted sensor holds 125 transistors and each
+yo_cvsl_and2 15, so sixteen gates carry two thirds of them. The iterations gather at input edges, BUSY flips and
+the supply ramp. On the slow current ramps only the step limit sets the time points.
+
+We cut the cost in two ways.
+
+- Where idle gates serve only as load on SENSE (cscd_one_gate, cscd_chain and cscd_skew), one of them stands in
+  for all. A 0 V source meters its IDD current into SENSE, and a current-controlled source, Fidle, adds that
+  current once for each of the others. Every idle gate sees the same nodes, so in a nominal run this is the full
+  net. In a mismatch sample the copies carry the mismatch of the gate that stands in, not their own. The sensor and
+  the switching gate come before it in the deck and draw the same mismatch as before, which the unchanged DC trip
+  of every sample confirms. tests/test_cscd.py checks that the stand-in counts every idle gate of each deck.
+- The step limit is raised from 0.5 ns to 1 ns in cscd_one_gate, to 5 ns in cscd_chain and to 2 ns in cscd_skew.
+  Edges and BUSY flips still set their own steps. With 5 ns, mismatch sample 3 of cscd_one_gate stopped with
+  "timestep too small" as BUSY fell on the ramp, so that deck keeps 1 ns.
+
+Four decks stay as they were.
+
+- cscd_trip. Its step_vs_dc_pct compares two readings of the same current and is 6e-6 % at tt. The stand-in
+  moved it to 2.3e-4 %, and a 20 ns limit on the ramp run to 1.4e-4 %, through a change of 1 part in 10^5 in the DC
+  trip. A 5 ns limit on the step run kept every figure but saved only 6 to 7% of that run's iterations.
+- cscd_req_only. With the stand-in every timing held within 0.0003 ns, but done_after_clear, the highest DONE
+  level between 110 and 112 ns (0.14 mV at tt), moved by 6%. It is read at the first time point after 110 ns, so
+  any change of the time steps moves it.
+- cscd_idle. Its figure is the idle gates' own current, so no gate stands in for them. A 5 ns limit over the idle
+  microsecond kept the figures at tt but took 26 s of CPU time against 18 s, since the run needed more iterations.
+- cscd_burst. All sixteen gates switch and none is idle. Ending the run 15 ns earlier removed 3% of its time points.
+
+We compared every figure of the changed decks with the old decks at both corners, at 25 C and 125 C and at
+-55 C, and over the 30 mismatch samples. Counts and 0/1 figures had to agree exactly, and every other figure
+within 1% or 0.02 ns. Every figure agreed. The failures of the circuit at -55 C stay as they were. At tt the trip
+ramp stops with "timestep too small" at 1.0853 us, and one gate raises no BUSY pulse at either corner.
+
+The runs are ``signoff sim signoff/yokedrail.toml BENCH --corner CORNER --samples 0``, one for each bench and
+corner, which also runs the -55 C rows of the bench, and ``signoff sim signoff/yokedrail.toml cscd_one_gate
+--corner tt_3p30V_25C --samples 30`` for the mismatch samples. Each ran on the old decks (commit 8a8ddc2) and on
+the new ones, two or three at a time on a machine that other jobs shared. The old and new runs of each bench ran
+side by side, and two runs of the same deck there differed by up to 0.18 core-minutes (cscd_idle at ss, 0.28 and
+0.46). The table gives a deck that stayed as it was the same cost after as before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 28 9 9 9 9 9 9 9 9
 
-   * - Benches, in the sign-off run above
-     - tt_3p30V_25C
-     - ss_3p00V_125C
-     - Budget
-   * - cscd_trip, cscd_one_gate, cscd_req_only and cscd_idle (core-minutes)
-     - 3.79
-     - 3.40
-     - 4 a corner
-   * - cscd_chain, cscd_burst and cscd_skew (core-minutes)
-     - 4.74
-     - 4.31
-     -
-   * - 30 mismatch samples of cscd_one_gate (core-minutes)
-     - 25.38
-     -
+   * - Core-minutes
+     - tt before
+     - tt after
+     - tt -55 C before
+     - tt -55 C after
+     - ss before
+     - ss after
+     - ss -55 C before
+     - ss -55 C after
+   * - cscd_trip
+     - 0.39
+     - 0.39
+     - 0.21
+     - 0.21
+     - 0.45
+     - 0.45
+     - 0.48
+     - 0.48
+   * - cscd_one_gate
+     - 0.38
+     - 0.10
+     - 0.26
+     - 0.08
+     - 0.30
+     - 0.08
+     - 0.24
+     - 0.05
+   * - cscd_req_only
+     - 0.36
+     - 0.36
+     - 
+     - 
+     - 0.39
+     - 0.39
+     - 
+     - 
+   * - cscd_idle
+     - 0.30
+     - 0.30
+     - 0.36
+     - 0.36
+     - 0.28
+     - 0.28
+     - 0.26
+     - 0.26
+   * - cscd_chain
+     - 0.31
+     - 0.18
+     - 0.41
+     - 0.23
+     - 0.29
+     - 0.19
+     - 0.34
+     - 0.26
+   * - cscd_burst
+     - 0.25
+     - 0.25
+     - 
+     - 
+     - 0.14
+     - 0.14
+     - 
+     - 
+   * - cscd_skew
+     - 1.46
+     - 0.66
+     - 1.46
+     - 0.60
+     - 1.59
+     - 0.46
+     - 1.16
+     - 0.51
+   * - all seven
+     - 3.45
+     - 2.24
+     - 2.69
+     - 1.46
+     - 3.45
+     - 2.00
+     - 2.48
+     - 1.57
+   * - cscd_one_gate, 30 mismatch samples
+     - 15.47
+     - 3.03
+     - 
+     - 
+     - 
+     - 
+     - 
      -
 
-The four first benches fit their budget. With the timing benches the sensor takes 8.53 core-minutes at tt and
-7.71 at ss, and with the mismatch samples 33.9 at tt. signoff/pending lists both excesses
-(plan:budget:sensor_benches and plan:budget:one_gate_mismatch). cscd_skew's 13 handshakes are most of the
-timing benches' share.
+The seven benches now take 7.27 core-minutes at both corners and both temperatures, against 12.06 before, and the
+mismatch samples 3.03 against 15.47. The four first benches take 1.80 core-minutes at tt and 1.99 at ss with
+their -55 C runs, within their budget of 4 a corner. The 10.30 core-minutes in all miss the target of 5 for
+the benches and the samples together. The four decks left as they were take 3.87 of it and cscd_skew 2.23, whose
+thirteen handshakes are all edges. signoff/pending lists the excess (plan:budget:sensor_benches and
+plan:budget:one_gate_mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure (bench)
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - dc_trip_ua (cscd_trip)
+     - 11.553
+     - 11.553
+     - 6.4648
+     - 6.4648
+   * - ramp_up_ua (cscd_trip)
+     - 11.696
+     - 11.696
+     - 6.6619
+     - 6.6619
+   * - ramp_down_ua (cscd_trip)
+     - 11.411
+     - 11.411
+     - 6.2678
+     - 6.2678
+   * - step_trip_ua (cscd_trip)
+     - 11.553
+     - 11.553
+     - 6.4655
+     - 6.4655
+   * - step_vs_dc_pct (cscd_trip)
+     - 5.9607e-6
+     - 5.9607e-6
+     - 0.0096438
+     - 0.0096438
+   * - steps_raising_busy (cscd_trip)
+     - 4 of 7
+     - 4 of 7
+     - 4 of 7
+     - 4 of 7
+   * - dc_trip_ua (cscd_one_gate)
+     - 11.624
+     - 11.624
+     - 6.5487
+     - 6.5488
+   * - peak_ua (cscd_one_gate)
+     - 35.186
+     - 35.023
+     - 19.074
+     - 18.993
+   * - peak_over_trip (cscd_one_gate)
+     - 3.027
+     - 3.0129
+     - 2.9127
+     - 2.9002
+   * - busy_pulses (cscd_one_gate)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - busy_delay_ns (cscd_one_gate)
+     - 1.5172
+     - 1.5166
+     - 2.4138
+     - 2.4134
+   * - done_after_clear (cscd_req_only)
+     - 1.3542e-4
+     - 1.3542e-4
+     - 4.9297e-4
+     - 4.9297e-4
+   * - pulse_ns (cscd_req_only)
+     - 1.8781
+     - 1.8781
+     - 3.1559
+     - 3.1559
+   * - hold_off_ns (cscd_req_only)
+     - 1.1842
+     - 1.1842
+     - 1.8607
+     - 1.8607
+   * - clear_ns (cscd_req_only)
+     - 0.2806
+     - 0.2806
+     - 0.4262
+     - 0.4262
+   * - missed_done (cscd_req_only)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - requests (cscd_req_only)
+     - 4
+     - 4
+     - 4
+     - 4
+   * - done_delay_ns (cscd_req_only)
+     - 3.7603
+     - 3.7603
+     - 6.0775
+     - 6.0775
+   * - busy_fall (ns) (cscd_req_only)
+     - 42.626
+     - 42.626
+     - 44.267
+     - 44.267
+   * - pulse_rise (ns) (cscd_req_only)
+     - 40.496
+     - 40.496
+     - 40.723
+     - 40.723
+   * - done_fall (ns) (cscd_req_only)
+     - 108.33
+     - 108.33
+     - 108.48
+     - 108.48
+   * - pulse_fall (ns) (cscd_req_only)
+     - 42.374
+     - 42.374
+     - 43.879
+     - 43.879
+   * - done_rise (ns) (cscd_req_only)
+     - 43.81
+     - 43.81
+     - 46.127
+     - 46.127
+   * - clear_rise (ns) (cscd_req_only)
+     - 108.05
+     - 108.05
+     - 108.05
+     - 108.05
+   * - sensor_supply_ua (cscd_idle)
+     - 147.46
+     - 147.46
+     - 80.478
+     - 80.478
+   * - dc_trip_ua (cscd_idle)
+     - 11.624
+     - 11.624
+     - 6.5487
+     - 6.5487
+   * - false_done (cscd_idle)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - quiescent_ua (cscd_idle)
+     - 2.3323e-6
+     - 2.3323e-6
+     - 6.2703e-4
+     - 6.2703e-4
+   * - quiescent_over_trip (cscd_idle)
+     - 2.0064e-7
+     - 2.0064e-7
+     - 9.5749e-5
+     - 9.5749e-5
+   * - dc_trip_ua (cscd_chain)
+     - 11.624
+     - 11.627
+     - 6.5487
+     - 6.5517
+   * - margin_output_ns (cscd_chain)
+     - 2.1219
+     - 2.1192
+     - 3.4461
+     - 3.4461
+   * - margin_current_ns (cscd_chain)
+     - 2.2549
+     - 2.2579
+     - 3.6373
+     - 3.6375
+   * - lag_ns (cscd_burst)
+     - 2.5916
+     - 2.5916
+     - 4.2206
+     - 4.2206
+   * - early_done (cscd_skew)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - points (cscd_skew)
+     - 13
+     - 13
+     - 13
+     - 13
+   * - least_margin_ns (cscd_skew)
+     - 2.3778
+     - 2.3783
+     - 3.9054
+     - 3.9051
+   * - busy_fell_before_request (cscd_skew)
+     - 8
+     - 8
+     - 5
+     - 5
+   * - busy_high_at_request (cscd_skew)
+     - 2
+     - 2
+     - 3
+     - 3
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure (bench), -55 C
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - timestep too small at (us) (cscd_trip)
+     - 1.0853
+     - 1.0853
+     - no
+     - no
+   * - dc_trip_ua (cscd_trip)
+     - no figure
+     - no figure
+     - 12.441
+     - 12.441
+   * - ramp_up_ua (cscd_trip)
+     - no figure
+     - no figure
+     - 12.605
+     - 12.605
+   * - ramp_down_ua (cscd_trip)
+     - no figure
+     - no figure
+     - 12.278
+     - 12.278
+   * - step_trip_ua (cscd_trip)
+     - no figure
+     - no figure
+     - 12.441
+     - 12.441
+   * - step_vs_dc_pct (cscd_trip)
+     - no figure
+     - no figure
+     - 3.3485e-4
+     - 3.3485e-4
+   * - steps_raising_busy (cscd_trip)
+     - no figure
+     - no figure
+     - 4 of 7
+     - 4 of 7
+   * - dc_trip_ua (cscd_one_gate)
+     - 15.729
+     - 15.728
+     - 12.493
+     - 12.493
+   * - peak_ua (cscd_one_gate)
+     - 38.108
+     - 38.072
+     - 19.068
+     - 19.082
+   * - peak_over_trip (cscd_one_gate)
+     - 2.4229
+     - 2.4206
+     - 1.5263
+     - 1.5274
+   * - busy_pulses (cscd_one_gate)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - busy_delay_ns (cscd_one_gate)
+     - 1.4957
+     - 1.4953
+     - no figure
+     - no figure
+   * - sensor_supply_ua (cscd_idle)
+     - 185.95
+     - 185.95
+     - 126.44
+     - 126.44
+   * - dc_trip_ua (cscd_idle)
+     - 15.728
+     - 15.728
+     - 12.493
+     - 12.493
+   * - false_done (cscd_idle)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - quiescent_ua (cscd_idle)
+     - 8.2314e-8
+     - 8.2314e-8
+     - 6.6843e-8
+     - 6.6843e-8
+   * - quiescent_over_trip (cscd_idle)
+     - 5.2335e-9
+     - 5.2335e-9
+     - 5.3505e-9
+     - 5.3505e-9
+   * - dc_trip_ua (cscd_chain)
+     - 15.729
+     - 15.731
+     - 12.493
+     - 12.497
+   * - margin_output_ns (cscd_chain)
+     - 1.6782
+     - 1.6782
+     - 2.0352
+     - 2.0295
+   * - margin_current_ns (cscd_chain)
+     - 1.8693
+     - 1.8693
+     - 2.4542
+     - 2.4531
+   * - early_done (cscd_skew)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - points (cscd_skew)
+     - 13
+     - 13
+     - 13
+     - 13
+   * - least_margin_ns (cscd_skew)
+     - 1.9226
+     - 1.9229
+     - 2.507
+     - 2.507
+   * - busy_fell_before_request (cscd_skew)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - busy_high_at_request (cscd_skew)
+     - 0
+     - 0
+     - 0
+     - 0
+
+Over the 30 mismatch samples of cscd_one_gate, samples 8 and 12 raise no BUSY pulse on both decks, and the others
+one each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure over 30 samples at tt (cscd_one_gate)
+     - Before
+     - After
+     - Largest difference in one sample
+   * - dc_trip_ua
+     - 7.247 to 16.34
+     - 7.247 to 16.34
+     - 0.004%
+   * - peak_ua
+     - 33.30 to 36.47
+     - 33.08 to 36.62
+     - 0.69% (sample 2)
+   * - peak_over_trip
+     - 2.038 to 4.920
+     - 2.024 to 4.920
+     - 0.69% (sample 2)
+   * - busy_delay_ns, in the 29 samples that print it
+     - 1.382 to 1.792
+     - 1.382 to 1.794
+     - 0.0018 ns
+   * - busy_pulses
+     - 0 in samples 8 and 12, else 1
+     - 0 in samples 8 and 12, else 1
+     - none
+
 
 Second simulation
 =================
