@@ -339,11 +339,14 @@ We cut the cost in two ways.
   net. In a mismatch sample the copies carry the mismatch of the gate that stands in, not their own. The sensor and
   the switching gate come before it in the deck and draw the same mismatch as before, which the unchanged DC trip
   of every sample confirms. tests/test_cscd.py checks that the stand-in counts every idle gate of each deck.
-- The step limit is raised from 0.5 ns to 1 ns in cscd_one_gate, to 5 ns in cscd_chain and to 2 ns in cscd_skew.
-  Edges and BUSY flips still set their own steps. With 5 ns, mismatch sample 3 of cscd_one_gate stopped with
-  "timestep too small" as BUSY fell on the ramp, so that deck keeps 1 ns.
+- The step limit is raised from 0.5 ns to 1 ns in cscd_one_gate, to 5 ns in cscd_chain and to 2 ns in cscd_skew,
+  and from 1 ns to 2 ns in cscd_idle. Edges and BUSY flips still set their own steps. With 5 ns, mismatch sample 3
+  of cscd_one_gate stopped with "timestep too small" as BUSY fell on the ramp, so that deck keeps 1 ns. With 5 ns,
+  cscd_idle took more iterations than with 1 ns.
 
-Four decks stay as they were.
+cscd_idle keeps its sixteen gates, since its figure is their own current.
+
+Three decks stay as they were.
 
 - cscd_trip. Its step_vs_dc_pct compares two readings of the same current and is 6e-6 % at tt. The stand-in
   moved it to 2.3e-4 %, and a 20 ns limit on the ramp run to 1.4e-4 %, through a change of 1 part in 10^5 in the DC
@@ -351,8 +354,6 @@ Four decks stay as they were.
 - cscd_req_only. With the stand-in every timing held within 0.0003 ns, but done_after_clear, the highest DONE
   level between 110 and 112 ns (0.14 mV at tt), moved by 6%. It is read at the first time point after 110 ns, so
   any change of the time steps moves it.
-- cscd_idle. Its figure is the idle gates' own current, so no gate stands in for them. A 5 ns limit over the idle
-  microsecond kept the figures at tt but took 26 s of CPU time against 18 s, since the run needed more iterations.
 - cscd_burst. All sixteen gates switch and none is idle. Ending the run 15 ns earlier removed 3% of its time points.
 
 We compared every figure of the changed decks with the old decks at both corners, at 25 C and 125 C and at
@@ -364,8 +365,8 @@ The runs are ``signoff sim signoff/yokedrail.toml BENCH --corner CORNER --sample
 corner, which also runs the -55 C rows of the bench, and ``signoff sim signoff/yokedrail.toml cscd_one_gate
 --corner tt_3p30V_25C --samples 30`` for the mismatch samples. Each ran on the old decks (commit 8a8ddc2) and on
 the new ones, two or three at a time on a machine that other jobs shared. The old and new runs of each bench ran
-side by side, and two runs of the same deck there differed by up to 0.18 core-minutes (cscd_idle at ss, 0.28 and
-0.46). The table gives a deck that stayed as it was the same cost after as before.
+side by side, and repeated runs of one deck there differed by up to 0.18 core-minutes. The table gives a deck that
+stayed as it was the same cost after as before.
 
 .. list-table::
    :header-rows: 1
@@ -401,21 +402,21 @@ side by side, and two runs of the same deck there differed by up to 0.18 core-mi
    * - cscd_req_only
      - 0.36
      - 0.36
-     - 
-     - 
+     -
+     -
      - 0.39
      - 0.39
-     - 
-     - 
+     -
+     -
    * - cscd_idle
-     - 0.30
-     - 0.30
-     - 0.36
-     - 0.36
      - 0.28
-     - 0.28
-     - 0.26
-     - 0.26
+     - 0.21
+     - 0.25
+     - 0.23
+     - 0.27
+     - 0.23
+     - 0.33
+     - 0.19
    * - cscd_chain
      - 0.31
      - 0.18
@@ -428,12 +429,12 @@ side by side, and two runs of the same deck there differed by up to 0.18 core-mi
    * - cscd_burst
      - 0.25
      - 0.25
-     - 
-     - 
+     -
+     -
      - 0.14
      - 0.14
-     - 
-     - 
+     -
+     -
    * - cscd_skew
      - 1.46
      - 0.66
@@ -444,28 +445,28 @@ side by side, and two runs of the same deck there differed by up to 0.18 core-mi
      - 1.16
      - 0.51
    * - all seven
-     - 3.45
-     - 2.24
-     - 2.69
-     - 1.46
-     - 3.45
-     - 2.00
-     - 2.48
-     - 1.57
+     - 3.42
+     - 2.15
+     - 2.58
+     - 1.34
+     - 3.43
+     - 1.95
+     - 2.55
+     - 1.49
    * - cscd_one_gate, 30 mismatch samples
      - 15.47
      - 3.03
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
+     -
      -
 
-The seven benches now take 7.27 core-minutes at both corners and both temperatures, against 12.06 before, and the
-mismatch samples 3.03 against 15.47. The four first benches take 1.80 core-minutes at tt and 1.99 at ss with
-their -55 C runs, within their budget of 4 a corner. The 10.30 core-minutes in all miss the target of 5 for
-the benches and the samples together. The four decks left as they were take 3.87 of it and cscd_skew 2.23, whose
+The seven benches now take 6.92 core-minutes at both corners and both temperatures, against 11.98 before, and the
+mismatch samples 3.03 against 15.47. The four first benches take 1.58 core-minutes at tt and 1.87 at ss with
+their -55 C runs, within their budget of 4 a corner. The 9.96 core-minutes in all miss the target of 5 for the
+benches and the samples together. The three decks left as they were take 2.67 of it and cscd_skew 2.23, whose
 thirteen handshakes are all edges. signoff/pending lists the excess (plan:budget:sensor_benches and
 plan:budget:one_gate_mismatch).
 
@@ -533,6 +534,36 @@ plan:budget:one_gate_mismatch).
      - 1.5166
      - 2.4138
      - 2.4134
+   * - pulse_rise (ns) (cscd_req_only)
+     - 40.496
+     - 40.496
+     - 40.723
+     - 40.723
+   * - pulse_fall (ns) (cscd_req_only)
+     - 42.374
+     - 42.374
+     - 43.879
+     - 43.879
+   * - busy_fall (ns) (cscd_req_only)
+     - 42.626
+     - 42.626
+     - 44.267
+     - 44.267
+   * - done_rise (ns) (cscd_req_only)
+     - 43.81
+     - 43.81
+     - 46.127
+     - 46.127
+   * - clear_rise (ns) (cscd_req_only)
+     - 108.05
+     - 108.05
+     - 108.05
+     - 108.05
+   * - done_fall (ns) (cscd_req_only)
+     - 108.33
+     - 108.33
+     - 108.48
+     - 108.48
    * - done_after_clear (cscd_req_only)
      - 1.3542e-4
      - 1.3542e-4
@@ -568,36 +599,6 @@ plan:budget:one_gate_mismatch).
      - 3.7603
      - 6.0775
      - 6.0775
-   * - busy_fall (ns) (cscd_req_only)
-     - 42.626
-     - 42.626
-     - 44.267
-     - 44.267
-   * - pulse_rise (ns) (cscd_req_only)
-     - 40.496
-     - 40.496
-     - 40.723
-     - 40.723
-   * - done_fall (ns) (cscd_req_only)
-     - 108.33
-     - 108.33
-     - 108.48
-     - 108.48
-   * - pulse_fall (ns) (cscd_req_only)
-     - 42.374
-     - 42.374
-     - 43.879
-     - 43.879
-   * - done_rise (ns) (cscd_req_only)
-     - 43.81
-     - 43.81
-     - 46.127
-     - 46.127
-   * - clear_rise (ns) (cscd_req_only)
-     - 108.05
-     - 108.05
-     - 108.05
-     - 108.05
    * - sensor_supply_ua (cscd_idle)
      - 147.46
      - 147.46
@@ -605,9 +606,9 @@ plan:budget:one_gate_mismatch).
      - 80.478
    * - dc_trip_ua (cscd_idle)
      - 11.624
-     - 11.624
+     - 11.625
      - 6.5487
-     - 6.5487
+     - 6.5502
    * - false_done (cscd_idle)
      - 0
      - 0
@@ -620,9 +621,9 @@ plan:budget:one_gate_mismatch).
      - 6.2703e-4
    * - quiescent_over_trip (cscd_idle)
      - 2.0064e-7
-     - 2.0064e-7
+     - 2.0063e-7
      - 9.5749e-5
-     - 9.5749e-5
+     - 9.5727e-5
    * - dc_trip_ua (cscd_chain)
      - 11.624
      - 11.627
@@ -745,7 +746,7 @@ plan:budget:one_gate_mismatch).
      - 126.44
    * - dc_trip_ua (cscd_idle)
      - 15.728
-     - 15.728
+     - 15.73
      - 12.493
      - 12.493
    * - false_done (cscd_idle)
@@ -755,12 +756,12 @@ plan:budget:one_gate_mismatch).
      - 0
    * - quiescent_ua (cscd_idle)
      - 8.2314e-8
-     - 8.2314e-8
+     - 8.2307e-8
      - 6.6843e-8
      - 6.6843e-8
    * - quiescent_over_trip (cscd_idle)
      - 5.2335e-9
-     - 5.2335e-9
+     - 5.2326e-9
      - 5.3505e-9
      - 5.3505e-9
    * - dc_trip_ua (cscd_chain)
