@@ -365,8 +365,8 @@ The runs are ``signoff sim signoff/yokedrail.toml BENCH --corner CORNER --sample
 corner, which also runs the -55 C rows of the bench, and ``signoff sim signoff/yokedrail.toml cscd_one_gate
 --corner tt_3p30V_25C --samples 30`` for the mismatch samples. Each ran on the old decks (commit 8a8ddc2) and on
 the new ones, two or three at a time on a machine that other jobs shared. The old and new runs of each bench ran
-side by side, and repeated runs of one deck there differed by up to 0.18 core-minutes. The table gives a deck that
-stayed as it was the same cost after as before.
+side by side, and the two sets of mismatch samples one after the other. Repeated runs of one deck differed by up
+to 0.18 core-minutes. The table gives a deck that stayed as it was the same cost after as before.
 
 .. list-table::
    :header-rows: 1
