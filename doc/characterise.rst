@@ -160,4 +160,97 @@ Verilog delays
 Cost
 ----
 
-``doc/characterisation.rst`` holds the core-seconds of the last run that wrote the committed libraries. The whole library must fit in 40 core-minutes.
+``doc/characterisation.rst`` holds the core-seconds of the last run that wrote the committed libraries.
+
+CI budget
+---------
+
+We hold CI to the budgets of *yokedrail architecture*, section Budgets, so that it fits the two cores of the machine kind. They are core-minutes of CPU, user and system, except the serial part, and ``signoff/budget.toml`` keeps them with the cells and runs that the plan still adds.
+
+* ``.ci/run`` prints the wall and CPU time of its build and test stages and of the whole run, and the part of the run that did not spread over the cores, (N W - C) / (N - 1) for W minutes of wall time and C core-minutes on N cores.
+* ``make`` and ``make test`` run characterisation, the block flow, sign-off and pytest through ``python -m yokedrail.stage``, which prints each step's wall and CPU time and records them under build/stages.
+* ``make test`` ends with ``python -m yokedrail.projection``, which prints each sign-off group's wall time, each bench's core-minutes, and the table below.
+
+The projection counts runs and their cost.
+
+* Characterisation. The runs are the ngspice logs under build/characterise. The step's CPU time is shared among the cells by their analysis time. A planned cell gets the runs that the characteriser's own rules give its description in ``signoff/budget.toml``, at every corner, each at the cost of a run of the drawn cell it is like, scaled by the ratio of its estimated device count to that cell's extracted one.
+* Benches. The runs are those of the last sign-off run, each costing its ngspice analysis time. ngspice counts that time on the clock, so it is CPU time only where every run has a core of its own, as in ``make test``, where sign-off runs one job a core. The planned runs of ``signoff/budget.toml`` cost the mean run of the bench they are like.
+* Upset study and demonstrator. Planned runs only, at the cost that ``signoff/budget.toml`` states with its reason.
+* Sign-off's other checks (its CPU time less the benches) and pytest grow with the count of characterised cells.
+* The serial part is the sum of each recorded step's, so the projection keeps today's.
+* The two-core wall time is the serial part and half the rest.
+
+The run of ``make test`` at commit 49705b9, on eight cores with nothing else running, printed the following. Its build stage was not recorded, so views are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - Stage
+     - Runs now
+     - Core-minutes now
+     - Runs, complete
+     - Core-minutes, complete
+     - Budget
+   * - characterisation
+     - 216
+     - 5.08
+     - 550
+     - 10.06
+     - 15
+   * - benches
+     - 62
+     - 12.20
+     - 138
+     - 25.63
+     - 25
+   * - upset study
+     - 0
+     -
+     - 7,280
+     - 466.67
+     - 25
+   * - demonstrator
+     - 0
+     -
+     - 2
+     - 6.00
+     - 6
+   * - block
+     - 1
+     - 0.15
+     - 1
+     - 0.15
+     - 3
+   * - sign-off's other checks
+     - 1
+     - 5.97
+     - 1
+     - 14.91
+     -
+   * - pytest
+     - 1
+     - 3.54
+     - 1
+     - 8.84
+     - 5
+   * - whole
+     -
+     - 26.93
+     -
+     - 532.27
+     - 90
+   * - serial part (wall)
+     -
+     - 1.36
+     -
+     - 1.36
+     - 10
+   * - two cores (wall)
+     -
+     - 14.1
+     -
+     - 266.8
+     - 60
+
+Characterisation fits its budget now and for the complete library. The benches pass theirs by 0.6 core-minutes once the planned sensor mismatch bench and the CVSL benches of two more cells are in, and the upset study, priced as a plain bisection of every node, breaks its own by a factor of 19 and takes the whole run past 90 core-minutes. Each stage over its budget has a ``plan:budget`` row in signoff/pending.

@@ -322,9 +322,9 @@ SENSE node.
 Cost
 ====
 
-Each sensor deck ends its analyses with ``rusage time``, and ``make signoff`` prints the sum of ngspice's
-analysis times with ``python -m yokedrail.benchcost``, once for the four first benches and once for the timing
-benches. ngspice counts this time on the clock, so it grows when other jobs share the cores.
+Each sensor deck ends its analyses with ``rusage time``, and ``make test`` prints the sum of ngspice's analysis
+times of each bench (Characterisation, section CI budget). ngspice counts this time on the clock, so it grows when
+other jobs share the cores.
 
 Most of a run goes to evaluating the device models. In one cscd_req_only run they took 57 of the 68 s, so a deck
 costs its transistor count times its Newton iterations. The extracted sensor holds 125 transistors and each
@@ -464,11 +464,10 @@ to 0.18 core-minutes. The table gives a deck that stayed as it was the same cost
      -
 
 The seven benches now take 6.92 core-minutes at both corners and both temperatures, against 11.98 before, and the
-mismatch samples 3.03 against 15.47. The four first benches take 1.58 core-minutes at tt and 1.87 at ss with
-their -55 C runs, within their budget of 4 a corner. The 9.96 core-minutes in all miss the target of 5 for the
-benches and the samples together. The three decks left as they were take 2.67 of it and cscd_skew 2.23, whose
-thirteen handshakes are all edges. signoff/pending lists the excess (plan:budget:sensor_benches and
-plan:budget:one_gate_mismatch).
+mismatch samples 3.03 against 15.47. The 9.96 core-minutes in all miss the 5 set for the benches and the samples
+together. The three decks left as they were take 2.67 of it and cscd_skew 2.23, whose thirteen handshakes are all
+edges. In the whole ``make test`` run of 49705b9 on eight cores with nothing else running, the same benches and
+samples took 8.49 core-minutes. signoff/pending lists the excess as plan:budget:sensor_benches.
 
 .. list-table::
    :header-rows: 1
