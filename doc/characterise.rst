@@ -180,7 +180,54 @@ The projection counts runs and their cost.
 * The serial part is the sum of each recorded step's, so the projection keeps today's.
 * The two-core wall time is the serial part and half the rest.
 
-The run of ``make test`` at commit 49705b9, on eight cores with nothing else running, printed the following. Its build stage was not recorded, so views are left out.
+We ran ``.ci/run`` at commit 22e0897 on a clean clone, pinned to two cores with ``taskset -c 0,1``, with an empty HOME and CI set. It passed in 13.4 minutes of wall time and 25.1 core-minutes, with SIGNOFF OPEN and pytest at 1026 passed and 1 xfailed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step
+     - Wall (s)
+     - Core-minutes
+     - Budget
+   * - build stage
+     - 172
+     - 5.0
+     -
+   * - views (build less characterisation)
+     - 43
+     - 0.69
+     - 3
+   * - characterisation
+     - 129
+     - 4.27
+     - 15
+   * - test stage
+     - 632
+     - 20.2
+     -
+   * - block
+     - 9
+     - 0.14
+     - 3
+   * - sign-off, with the benches
+     - 532
+     - 17.02
+     -
+   * - pytest, 2 workers
+     - 90
+     - 2.99
+     - 5
+   * - whole run
+     - 804
+     - 25.1
+     - 90, and 55 minutes wall on two cores
+   * - serial part
+     - 102
+     -
+     - 10 minutes wall
+
+Its projection follows. The benches are priced by their analysis time (11.46 core-minutes now), so they are part of sign-off's 17.02. The two-core wall time that the projection gives for today, 13.4 minutes, is the one the run took.
 
 .. list-table::
    :header-rows: 1
@@ -192,17 +239,23 @@ The run of ``make test`` at commit 49705b9, on eight cores with nothing else run
      - Runs, complete
      - Core-minutes, complete
      - Budget
+   * - views
+     - 1
+     - 0.69
+     - 1
+     - 0.69
+     - 3
    * - characterisation
      - 216
-     - 5.08
+     - 4.28
      - 550
-     - 10.06
+     - 8.49
      - 15
    * - benches
      - 62
-     - 12.20
+     - 11.46
      - 138
-     - 25.63
+     - 23.92
      - 25
    * - upset study
      - 0
@@ -218,39 +271,39 @@ The run of ``make test`` at commit 49705b9, on eight cores with nothing else run
      - 6
    * - block
      - 1
-     - 0.15
+     - 0.14
      - 1
-     - 0.15
+     - 0.14
      - 3
    * - sign-off's other checks
      - 1
-     - 5.97
+     - 5.56
      - 1
-     - 14.91
+     - 13.90
      -
    * - pytest
      - 1
-     - 3.54
+     - 2.99
      - 1
-     - 8.84
+     - 7.47
      - 5
    * - whole
      -
-     - 26.93
+     - 25.12
      -
-     - 532.27
+     - 527.28
      - 90
    * - serial part (wall)
      -
-     - 1.36
+     - 1.63
      -
-     - 1.36
+     - 1.63
      - 10
    * - two cores (wall)
      -
-     - 14.1
+     - 13.4
      -
-     - 266.8
+     - 264.5
      - 60
 
-Characterisation fits its budget now and for the complete library. The benches pass theirs by 0.6 core-minutes once the planned sensor mismatch bench and the CVSL benches of two more cells are in, and the upset study, priced as a plain bisection of every node, breaks its own by a factor of 19 and takes the whole run past 90 core-minutes. Each stage over its budget has a ``plan:budget`` row in signoff/pending.
+Every stage fits its budget today, though the sensor benches miss the 5 core-minutes set for them (*Current sensor*, section Cost). For the complete library, characterisation still fits. The benches come to 23.9 core-minutes here and to 25.6 in a ``make test`` run of 49705b9 on eight cores, so they sit at their budget of 25. pytest, taken to grow with the count of characterised cells, goes past its 5. The upset study, priced as a plain bisection of every node, breaks its budget by a factor of 19 and takes the whole run past 90 core-minutes. Each stage over its budget, now or in the projection, has a ``plan:budget`` row in signoff/pending.

@@ -95,15 +95,17 @@ is not built yet names the part that will carry it.
      - The stage budgets add to at least 65 minutes on a 2-core machine,
        which is over the CI limit.
      - serious
-     - Budgets are stated in core-minutes, with characterisation at 40, the
-       upset study at 15 and the demonstrator at 3 minutes a corner. CVSL arcs
-       measure both outputs in one run, and CI prints each stage's wall time.
-     - Partly covered. CI prints each stage's wall time, and the
-       characteriser reports its core-seconds by cell and corner in
-       doc/characterisation.rst. One ngspice run measures every output that
-       an input edge moves, so a CVSL arc measures Z and ZB together. The
-       upset study and the demonstrator are not built yet and are listed in
-       signoff/pending.
+     - Budgets are stated in core-minutes of CPU for each stage, from counts
+       of runs, with a serial part in wall minutes (*yokedrail architecture*,
+       section Budgets). CVSL arcs measure both outputs in one run, and CI
+       prints each stage's wall and CPU time.
+     - Partly covered. ``.ci/run`` of commit 22e0897 on a clean clone,
+       pinned to two cores, passed in 13.4 minutes and 25.1 core-minutes
+       (*Characterisation*, section CI budget). One ngspice run measures
+       every output that an input edge moves, so a CVSL arc measures Z and
+       ZB together. The projection of the complete library breaks 60
+       minutes on two cores through the upset study, which is not built
+       yet, so the row stays in signoff/pending.
    * - R8
      - With 20% and 80% slew thresholds the upper point (2.64 V at tt,
        2.40 V at ss) lies on the part of a CVSL rising edge that creeps as
@@ -314,3 +316,53 @@ on the first-size yo_cvsl_and2.
 
 Open cases stand in signoff/pending as ``plan:review:V3`` and
 ``plan:review:V4``.
+
+Measured at the third review
+============================
+
+These cases were measured on the extracted cells of commit accca5c, as
+listed in *Design review of the architecture*, sections "Measured at the
+third review" and "Review of the repairs and of the rest of the core". This
+table holds the two about CI time. The sensor's cases at -55 C and under
+mismatch, its place at a core edge, the bench scripts' broken waveforms and
+the CVSL level margin get their rows with the repairs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - M7
+     - CI used 95 core-minutes at accca5c. yo_cscd's characterisation took
+       24.7 of the 29.4 core-minutes of characterisation, the 30 mismatch
+       samples of cscd_one_gate about 25, and pytest 10.5 minutes on one
+       worker, so CI on two cores passed 60 minutes before the rest of the
+       library was in.
+     - Budgets in core-minutes of CPU (*yokedrail architecture*, section
+       Budgets). yo_cscd is characterised as one core with an output stage
+       for each load, from settled starts. One idle gate stands in for the
+       idle load on SENSE in cscd_one_gate, cscd_chain and cscd_skew. pytest
+       runs on xdist workers, and its second simulations are short runs.
+     - ``.ci/run`` of commit 22e0897 on two cores: 13.4 minutes and 25.1
+       core-minutes, with characterisation at 4.27, the benches at 11.46 and
+       pytest at 2.99 core-minutes. yo_cscd takes 2.4 of characterisation,
+       and its Liberty moved by at most 0.073% (*Characterisation*, section
+       Sensor runs). The sensor benches and samples miss the 5 core-minutes
+       set for them, and signoff/pending holds
+       ``plan:budget:sensor_benches``.
+   * - W2
+     - About 17 minutes of CI did not spread over the cores, and the rows at
+       -55 C, six more characterised cells, the upset study and the
+       demonstrator add at least 40 core-minutes, about 76 minutes on two
+       cores.
+     - Budgets from counts of runs times their measured cost, a serial
+       budget of 10 minutes, and a projection of the complete library's CI
+       at every landing.
+     - ``python -m yokedrail.projection`` at the end of ``make test``, and
+       its table in *Characterisation*, section CI budget. The projection
+       prices the upset study at 467 core-minutes against its 25, so
+       signoff/pending holds ``plan:budget:upset`` and
+       ``plan:budget:whole``.
