@@ -185,6 +185,8 @@ def test_missing_input_fails(case, capsys, remove, message):
     ("signoff/report.json", "not json", "not a sign-off report"),
     ("stages/build.txt", "wall_s = 100\ncpu_s = 900\ncores = 4\n", "two runs"),
     ("extracted/yo_a.spice", "* no devices\n", "no sg13_hv device"),
+    ("config.toml", "name = \"rows\"\n", "no named [[bench]] entries"),
+    ("limits.toml", "[[corner]\n", "not TOML"),
 ])
 def test_garbled_input_fails(case, capsys, path, text, message):
     (case / path).write_text(text)

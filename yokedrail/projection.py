@@ -38,13 +38,17 @@ class Stage:
 
 # INPUTS
 
-def load_plan(path):
+def read_toml(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise ProjectionError(f"{path}: cannot read: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ProjectionError(f"{path}: not TOML: {error}") from None
+
+
+def load_plan(path):
+    data = read_toml(path)
     budget = data.get("budget")
     wanted = [*BUDGET_KEYS.values(), "whole", "serial_wall"]
     if not isinstance(budget, dict) or (missing := [key for key in wanted if key not in budget]):
@@ -128,13 +132,7 @@ def bench_runs(folder, benches):
 
 
 def bench_names(config):
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except OSError as error:
-        raise ProjectionError(f"{config}: cannot read: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ProjectionError(f"{config}: not TOML: {error}") from None
-    names = [bench.get("name") for bench in data.get("bench", [])]
+    names = [bench.get("name") for bench in read_toml(config).get("bench", [])]
     if not names or not all(isinstance(name, str) for name in names):
         raise ProjectionError(f"{config}: no named [[bench]] entries")
     return names
