@@ -150,6 +150,7 @@ def test_two_core_wall_time():
     (('like = "yo_a"', 'like = "yo_z"'), "which was not characterised"),
     (('like = "bench_a"', 'like = "bench_z"'), "which did not run"),
     (("[budget]", "[budget"), "not TOML"),
+    (('name = "yo_n"', 'name = "yo_b"'), "characterised already"),
 ])
 def test_garbled_plan_fails(case, capsys, edit, message):
     plan = case / "plan.toml"

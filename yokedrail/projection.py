@@ -184,6 +184,8 @@ def project(plan, records, characterised, benches, cells_now, corners, extracted
         per_run[cell] = share / runs
         found["characterisation"].add(runs, share)
     for entry in plan.get("cell", []):
+        if entry["name"] in per_run:
+            raise ProjectionError(f"planned cell {entry['name']} is characterised already, so the plan counts it twice")
         if entry["like"] not in per_run:
             raise ProjectionError(f"planned cell {entry['name']} is like {entry['like']}, which was not characterised")
         runs = run_count(planned_cell(entry)) * corners

@@ -10,3 +10,5 @@
 - Test inputs we write go in tests/cases, and files from elsewhere in tests/fixtures.
 - Each cell is described once, in cells/CELL/CELL.toml, which the Makefile, the schematic writer, the characteriser and the datasheet writer read. A new cell needs its folder under cells/, its Hdl21 schematic and its entries in signoff/yokedrail.toml.
 - Verilog models sit between `celldefine` and `endcelldefine` under `default_nettype none`, like the kit's models, with VDD and VSS under `ifdef USE_POWER_PINS`. Block netlists connect the power pins under the same guard.
+- CI must fit two cores. Each stage has a budget in core-minutes in `signoff/budget.toml`, and `make test` ends with the projection of the complete library's CI (`python -m yokedrail.projection`). A stage over its budget, now or in the projection, has a `plan:budget` row in `signoff/pending` with its figure. A cell leaves the planned cells of `signoff/budget.toml` once it is characterised.
+- A cheaper deck, stand-in load or solver setting is kept only where every figure it feeds agrees with the earlier one within 1% or 0.02 ns (Liberty within 1% or 1 ps, `python -m yokedrail.libdiff`), and the note that owns the figures records the comparison and its run.
