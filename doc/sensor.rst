@@ -323,8 +323,9 @@ Cost
 ====
 
 Each sensor deck ends its analyses with ``rusage time``, and ``make test`` prints the sum of ngspice's analysis
-times of each bench (Characterisation, section CI budget). ngspice counts this time on the clock, so it grows when
-other jobs share the cores.
+times of each bench (Characterisation, section CI budget). ``python -m yokedrail.benchcost
+build/signoff/yokedrail/spec BENCH ...`` splits the same time by corner and mismatch samples. ngspice counts this
+time on the clock, so it grows when other jobs share the cores.
 
 Most of a run goes to evaluating the device models. In one cscd_req_only run they took 57 of the 68 s, so a deck
 costs its transistor count times its Newton iterations. The extracted sensor holds 125 transistors and each

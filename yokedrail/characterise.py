@@ -14,7 +14,7 @@ from pathlib import Path
 
 from yokedrail import cells as descriptions
 from yokedrail import kit
-from yokedrail.views import ViewError, macro_area
+from yokedrail.views import ViewError, macro_area, read_text
 
 GENERATOR = "yokedrail.characterise"
 SLEWS_NS = (0.02, 0.06, 0.18, 0.54, 1.6)
@@ -400,11 +400,9 @@ class Netlist:
 def read_netlist(path, cell):
     """The devices (X, four nodes) and capacitors (C, two nodes) of the cell's subcircuit in an extracted netlist."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise CharacteriseError(f"{path}: not a netlist, as it is not text") from None
+        text = read_text(path, "a netlist")
+    except ViewError as error:
+        raise CharacteriseError(str(error)) from None
     lines = []
     for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("+") and lines:

@@ -7,12 +7,11 @@ import tomllib
 from pathlib import Path
 
 from yokedrail import characterise
-from yokedrail.benchcost import CostError, run_seconds
+from yokedrail.benchcost import CostError, costs, run_seconds
 from yokedrail.stage import StageError, read_record
 
 STAGES = ("views", "characterisation", "benches", "upset", "demonstrator", "block", "signoff checks", "pytest")
-BUDGET_KEYS = {"views": "views", "characterisation": "characterisation", "benches": "benches", "upset": "upset",
-               "demonstrator": "demonstrator", "block": "block", "pytest": "pytest"}
+BUDGETED = ("views", "characterisation", "benches", "upset", "demonstrator", "block", "pytest")
 TWO_CORES = 2
 
 
@@ -50,7 +49,7 @@ def read_toml(path):
 def load_plan(path):
     data = read_toml(path)
     budget = data.get("budget")
-    wanted = [*BUDGET_KEYS.values(), "whole", "serial_wall"]
+    wanted = [*BUDGETED, "whole", "serial_wall"]
     if not isinstance(budget, dict) or (missing := [key for key in wanted if key not in budget]):
         raise ProjectionError(f"{path}: [budget] lacks {missing[0] if isinstance(budget, dict) else 'every budget'}")
     if wrong := [key for key in wanted if not (isinstance(budget[key], (int, float)) and not isinstance(budget[key], bool)
@@ -121,13 +120,14 @@ def characterised_runs(folder):
 
 
 def bench_runs(folder, benches):
-    """{bench: (runs, analysis seconds)} from sign-off's spec folder."""
+    """{bench: (runs, analysis seconds)} from sign-off's spec folder, over every corner and sample."""
     found = {}
     for bench in benches:
-        logs = sorted((Path(folder) / bench).glob("*/run.log"))
-        if not logs:
-            raise ProjectionError(f"{Path(folder) / bench}: no runs of bench {bench}")
-        found[bench] = (len(logs), sum(log_seconds(log) for log in logs))
+        try:
+            split = costs(folder, [bench]).values()
+        except CostError as error:
+            raise ProjectionError(str(error)) from None
+        found[bench] = (sum(runs for _, runs in split), sum(seconds for seconds, _ in split))
     return found
 
 
@@ -244,7 +244,7 @@ def report_lines(plan, found, serial, groups, benches):
              f"{'stage':<18}{'runs':>7}{'now':>9}{'runs':>9}{'complete':>10}{'budget':>9}"]
     for name in STAGES:
         stage = found[name]
-        limit = budget.get(BUDGET_KEYS.get(name, ""), None)
+        limit = budget[name] if name in BUDGETED else None
         now = f"{stage.seconds_now / 60:9.2f}" if stage.measured or stage.seconds_now else f"{'-':>9}"
         mark = ""
         if limit is not None and max(stage.seconds_now, stage.seconds_complete) / 60 > limit:
