@@ -65,12 +65,14 @@ Vramp_shape ramp_shape 0 pwl(0 0 100n 0 400n 1 700n 0)
 Bramp 0 sense I = 24u * v(ramp_shape)
 
 * TIME STEP
-* Every edge and BUSY flip sets its own step, so the limit of 5 ns only holds on the slow ramp.
+* Every edge and BUSY flip sets its own step, so the limit of 0.5 ns only holds on the slow ramp.
+* Keep it at 0.5 ns. With 1 ns, one of the 60 mismatch samples at -55 C stopped with "timestep too small" as the
+* comparator flipped on the ramp.
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 730n 0 5n
+tran 0.1n 730n 0 0.5n
 rusage time
 wrdata chain.txt i(Vpin) v(xsensor.busy) v(req) v(done) v(clr) v(vdd) v(ramp_shape) v(z1) v(z2) v(z3) v(z4) v(z5) v(z6) v(z7) v(z8) v(zb1) v(zb2) v(zb3) v(zb4) v(zb5) v(zb6) v(zb7) v(zb8)
 .endc

@@ -79,13 +79,14 @@ Vramp_shape ramp_shape 0 pwl(0 0 1100n 0 1400n 1 1700n 0)
 Bramp 0 sense I = 24u * v(ramp_shape)
 
 * TIME STEP
-* The limit of 2 ns sets the steps over the idle microsecond and the ramp. A limit of 5 ns made the run
-* slower, since it took more iterations.
+* The limit of 1 ns sets the steps over the idle microsecond and the ramp. With 2 ns the run at tt and -55 C stopped
+* with "timestep too small" as the comparator flipped on the ramp. A limit of 5 ns made the run slower, since it
+* took more iterations.
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1750n 0 2n
+tran 0.1n 1750n 0 1n
 rusage time
 meas tran sensor_supply avg i(Vsupply) from=900n to=1000n
 let sensor_supply_ua = sensor_supply * 1e6

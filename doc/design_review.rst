@@ -289,7 +289,8 @@ on the first-size yo_cvsl_and2.
      - The restorer's part of a rising edge is not sensed, so DONE can rise
        before the last output reaches 90% of its swing.
      - DONE rises only after BUSY has stayed low for a designed hold-off,
-       made by a chain of three NOR and inverter stages (doc/sensor.rst).
+       one NOR and inverter stage after the comparator's recovery (*Current
+       sensor*, section Circuit).
      - The cscd_chain bench (rows done_after_outputs and
        done_after_current) and the cscd_skew bench (row skew_early_done) of
        yo_cscd, which pass on the extracted sensor.
@@ -323,9 +324,11 @@ Measured at the third review
 These cases were measured on the extracted cells of commit accca5c, as
 listed in *Design review of the architecture*, sections "Measured at the
 third review" and "Review of the repairs and of the rest of the core". This
-table holds the two about CI time. The sensor's cases at -55 C and under
-mismatch, its place at a core edge, the bench scripts' broken waveforms and
-the CVSL level margin get their rows with the repairs that cover them.
+table holds the cases about the sensor at -55 C and under mismatch and the two
+about CI time. The sensor's place at a core edge, the bench scripts' broken
+waveforms and the CVSL level margin get their rows with the repairs that cover
+them. The sensor's rows were met in the signoff run of ``make test`` of
+2026-12-21 on the extracted second sensor circuit.
 
 .. list-table::
    :header-rows: 1
@@ -335,6 +338,43 @@ the CVSL level margin get their rows with the repairs that cover them.
      - Failing case
      - Fix
      - Covered by
+   * - M3
+     - At -55 C one switching gate raised no BUSY pulse at tt or ss. The trip,
+       set by a stack of NMOS switches, doubled from 125 C to -55 C while the
+       gate's peak stayed flat, and the idle comparison node rested 0.27 to
+       0.37 V past the level at which the inverter output crosses VDD/2,
+       which a 0.5 ns pulse could not cross.
+     - A bias of a PMOS diode over two NMOS diodes, whose current falls
+       slightly at cold, and a comparator inverter skewed so that its
+       threshold lies near the node's idle level (*Current sensor*, section
+       Circuit).
+     - Rows one_gate_busy_cold, done_after_outputs_cold,
+       done_after_current_cold, skew_early_done_cold and
+       idle_false_done_cold.
+   * - M4
+     - Over 30 mismatch samples 2 at tt and 2 at ss raised no BUSY for one
+       gate. The trip was the difference of 30 to 50 uA currents from single
+       devices and spread from 7.2 to 16.3 uA at tt.
+     - Mirror and bias devices of two in series for matching, and the
+       comparator above. The trip spans 8.8 to 15.2 uA over the 30 samples at
+       tt.
+     - Row one_gate_mismatch, and rows done_after_outputs_mismatch_cold and
+       done_after_current_mismatch_cold, the chain over 30 samples at -55 C
+       at both corners.
+   * - M5
+     - The trip ramp stopped with "timestep too small" at the comparator's
+       flip at tt and -55 C, so the row had no figure.
+     - The second comparator converges on the trip bench. The chain and idle
+       benches take step limits of 0.5 ns and 1 ns, with which every run at
+       -55 C finished.
+     - Row trip_agreement_cold and every run at -55 C of the signoff run.
+   * - C1
+     - In the eight-stage chain at ss and -55 C, 8 of 30 mismatch samples
+       raised DONE up to 5.1 ns early, because the trip doubled at cold and
+       spread up to 19 uA.
+     - The second sensor circuit of M3 and M4.
+     - Rows done_after_outputs_mismatch_cold and
+       done_after_current_mismatch_cold.
    * - M7
      - CI used 95 core-minutes at accca5c. yo_cscd's characterisation took
        24.7 of the 29.4 core-minutes of characterisation, the 30 mismatch
@@ -366,3 +406,47 @@ the CVSL level margin get their rows with the repairs that cover them.
        prices the upset study at 467 core-minutes against its 25, so
        signoff/pending holds ``plan:budget:upset`` and
        ``plan:budget:whole``.
+
+Review of the second sensor circuit
+===================================
+
+One reviewer, given the specification, the locked limits and the design of
+the second sensor circuit before it was laid out, worked cases by hand and
+with schematic decks of the sensor and yo_cvsl_and2. Nothing ran on layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - An AND2 whose input edge arrives from an unsensed source as an
+       eight-stage chain's BUSY falls gets DONE before its output reaches
+       90%, early by 0.13 to 0.26 ns.
+     - None. An edge from outside the sensed block after REQ rises breaks the
+       bundling that S1 assumes, and every later edge comes from a sensed
+       gate, whose ripple the chain rows judge. A hold-off of about 2 ns would
+       break the 3 ns lag at tt.
+     - Rows skew_early_done and the chain rows, with their cold and mismatch
+       rows.
+   * - X2
+     - One gate with 2 fF on each output, in place of the benches' 12.3 fF,
+       raises no BUSY at tt or ss, at 25/125 C or -55 C, and 4 of 30 samples
+       at tt miss it in the reviewer's schematic decks. Its current stays
+       above the trip for only 0.4 to 0.6 ns.
+     - Open. A chain with 3 fF on each output still holds BUSY through its
+       ripple, with DONE at least 1.44 ns after its last output over 30
+       samples at -55 C at both corners.
+     - ``plan:miss:one_gate_light_load`` in signoff/pending. The figures come
+       from cscd_one_gate and cscd_chain with the lighter loads on the
+       extracted sensor, runs that are not committed.
+   * - X3
+     - A DC operating point at tt and -55 C with no current into SENSE does
+       not converge in ``.dc`` without node sets.
+     - None. The sensor benches start from a ramped supply, and the trip
+       bench's ramps and steps converge.
+     - Row trip_agreement_cold.
+

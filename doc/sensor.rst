@@ -5,7 +5,7 @@ Current sensor
 yo_cscd raises DONE when the CVSL logic on its SENSE net has stopped drawing current. It follows the
 current-sensing completion detector of the thesis (*A Novel Current-Sensing Completion-Detection Circuit
 Adapted to the Micropipeline Methodology*, chapter 3.1 and figures 3.1 and 3.3), built from sg13_hv_nmos and
-sg13_hv_pmos alone, with no resistor, ideal source or bias pin. The cell is double height, 46.08 by 15.12 um, and
+sg13_hv_pmos alone, with no resistor, ideal source or bias pin. The cell is double height, 56.16 by 15.12 um, and
 every bench below runs on the netlist that ``signoff extract`` writes from its layout.
 
 .. list-table::
@@ -38,8 +38,9 @@ layout labels it, and the benches probe it as ``v(xsensor.busy)``.
 Circuit
 =======
 
-Every device has the template's length of 0.45 um. The schematic is ``yo_cscd`` in yokedrail/schematics/cells.py
-and has 107 devices.
+Every device has the template's length of 0.45 um. Where a part needs a longer channel for matching, it is built of
+branches of two devices in series with one gate. The schematic is ``yo_cscd`` in yokedrail/schematics/cells.py and
+has 120 devices.
 
 .. list-table::
    :header-rows: 1
@@ -49,22 +50,24 @@ and has 107 devices.
      - Devices (um)
      - Role
    * - Bias branch
-     - PMOS diode 1.2, eight NMOS 0.3 in series with gates on VDD
-     - A copy of yo_cvsl_and2's diode PMOS carries the current of a narrow pull-down stack, so the bias follows
-       the current that a switching gate draws over process, voltage and temperature.
+     - PMOS diode of two branches of 1.2, two in series; NMOS diodes 1.2 over 1.2
+     - A diode stack from VDD to VSS. From each corner's own temperature to -55 C its current changes by 14% or
+       less, about as the current that a gate's diode PMOS lets through, so the trip no longer doubles at cold.
    * - Pre-bias
-     - PMOS 1.2 from the bias
+     - two branches of PMOS 1.5, two in series, from the bias
      - A standing current into SENSE, which keeps the input diode conducting and SENSE at a low impedance.
    * - Input mirror
-     - NMOS diode 3.2, NMOS mirror 3.2
+     - NMOS diode and mirror, five branches of 1.2 each, two in series
      - SENSE enters the diode, and the mirror copies pre-bias plus sensed current 1:1 into the comparison node.
    * - Reference
-     - PMOS 1.8 from the bias
+     - four branches of PMOS 1.2, two in series, from the bias
      - Pre-bias plus trip current into the comparison node.
    * - Clamped comparator
-     - inverter 1.0 / 0.5, NMOS follower 4.0, PMOS follower 1.0
+     - inverter 2.0 / 0.4, NMOS follower 1.6, PMOS follower 2.0
      - A Traff-style current comparator. Source followers driven by the inverter output hold the comparison node
-       near the inverter threshold, so a burst of 16 gates cannot pull it to a rail.
+       near the inverter threshold, so a burst of 16 gates cannot pull it to a rail. The skewed inverter puts its
+       threshold near the level at which the PMOS follower holds the node with no sensed current, so a short
+       pulse need not first pull the node across a dead band.
    * - Slicer and buffer
      - PMOS 2.0 with NMOS 0.3, then 1.0 / 0.5
      - The first buffer switches high on the amplified node, so BUSY falls as soon as the upper follower lets go.
@@ -75,23 +78,25 @@ and has 107 devices.
      - NOR and inverter of 2.0 / 1.0
      - BUSY is the comparator output or the request pulse.
    * - Hold-off
-     - three stages of NOR and inverter, 1.0 / 0.5
-     - A high BUSY clears every stage at once, and a low BUSY ripples through them.
+     - one stage of NOR and inverter, 1.0 / 0.5
+     - A high BUSY clears it at once, and a low BUSY ripples through it.
    * - Arm and DONE latches
      - NOR latches, 1.0 / 0.5
      - The pulse sets the arm latch. DONE sets once the arm latch is set, the delayed REQ is high (so the pulse is
        over) and the hold-off has run out. CLR or a low REQ resets both latches.
 
-The trip current is the difference between the reference and the pre-bias, both about 30 to 50 uA. We chose the
-input, comparator and buffer sizes in schematic what-ifs of a 16-gate burst at both corners, which are not
-committed. A wide input diode keeps SENSE from rising towards VDD in a burst, which shortens its tail, and the
-high slicer threshold lets BUSY fall earlier.
+The trip current is the difference between the reference and the pre-bias, about 41 and 26 uA at tt in a DC run
+of the schematic's bias, mirrors and reference. The series branches give the mirrors and the bias twice the
+template's channel length and four times a single device's area, so the trip spreads over 8.8 to 15.2 uA in 30
+mismatch samples at tt. With no sensed current the comparison node rests 0.12 to 0.14 V above the level at which the
+inverter output crosses VDD/2, at both corners and at -55 C, in a slow current ramp into the bare extracted sensor
+that is not committed (design review, case M3).
 
-The chain and hold-off lengths were set on the first extracted layout. With ten delay stages and five hold-off
-stages, as in the schematic what-ifs, extraction made the 0.3 um delay chain about 2.3 times slower, the request
-pulse outlasted a 16-gate burst, and the burst lag came to 4.3 ns at tt. Six delay stages and three hold-off stages
-bring it within its row. These were ``signoff sim`` runs of the seven sensor benches while designing, and are not
-committed.
+The comparator recovers about 1.2 ns at tt after the sensed current falls below the trip, and that recovery already
+covers the end of an edge that the current no longer shows, so one hold-off stage suffices. DONE rises at least
+1.38 ns after the last output of the chain in every run below, and a 16-gate burst keeps 0.53 ns of its 3 ns lag
+at tt. A wide input diode keeps SENSE from rising towards VDD in a burst, which shortens its tail, and the high
+slicer threshold lets BUSY fall earlier.
 
 Layout
 ======
@@ -106,23 +111,26 @@ that the committed file is its output. The cell is double height with rails VSS,
    * - Row
      - Devices, left to right
    * - Bottom
-     - Bias stack, bias diode and pre-bias, input mirror, reference, clamp, comparator inverter, slicer, buffer
-       and the BUSY gates, then an empty stretch where two nets cross to the top row.
+     - Bias NMOS diodes, bias PMOS diode, reference, pre-bias, input mirror, clamp, comparator inverter, slicer,
+       buffer and the BUSY gates, the empty stretch where two nets cross to the top row, then the hold-off.
    * - Top
-     - Request inverter, delay chain, request pulse, enable, arm latch, hold-off, the empty stretch, set gate and
-       DONE latch.
+     - Request inverter, delay chain, request pulse, enable, arm latch, the empty stretch, set gate and DONE
+       latch.
 
 - The generator places groups of devices that share poly columns from left to right. It turns a group so that its
   supply contact is shared with the next group where it can.
-- Metal1 runs horizontally on the tracks between the NMOS and PMOS devices of each row, tracks 4 to 12 in the
+- Metal1 runs horizontally on the tracks between the NMOS and PMOS devices of each row, tracks 5 to 12 in the
   bottom row and 23 to 32 in the top row. Metal2 straps run vertically from each drain or source contact to its
   net's track, and gate contacts sit on the net's track. pulse and idle_b cross between the rows on Metal2 in the
   empty stretch.
+- Devices in the bottom row are at most 1.2 um (NMOS) and 1.5 um (PMOS) wide, because a wider device raises the
+  lowest or lowers the highest free track for the whole row.
 - A search picks each net's track, most constrained net first, in a fixed order and within a fixed count of steps.
   It keeps M1.b to the next track beside each via pad, which stands 0.175 um from a wire on the next track, and
   M2.b between straps of different nets.
-- The input diode and mirror are four 0.8 um fingers each, in the order diode, mirror, mirror, diode twice, so that
-  they share every source contact and match.
+- The input diode and mirror are five branches each of two 1.2 um devices in series, in the order diode, mirror,
+  mirror, diode, twice, then diode and mirror, so that they share every source contact and match. The node inside a
+  branch needs no contact, so the two devices of a branch sit at the plain poly pitch.
 - The clamp NMOS drains to VDD and the clamp PMOS to VSS. Their contacts reach the rail on Metal2 straps, since a
   Metal1 bar across the other band would cut every track. Every strap to a rail ends 0.55 um off it, because the
   power grid lands its own Via1 and Metal2 on the middle of each rail.
@@ -130,6 +138,8 @@ that the committed file is its output. The cell is double height with rails VSS,
   removes the taps under the placed sensor.
 - SENSE has its pin in the bottom row, and REQ, CLR and DONE in the top row, each on a Metal2 track crossing. BUSY
   has a label.
+- The last P+ active stands NW.c1 (0.62 um) inside the right edge, so the cell's own NWell encloses it with nothing
+  beside it. That sets the width at 117 sites.
 - The LEF puts every Via1 and all inner Metal1 and Metal2 under OBS. The two VSS rails meet only in the block's
   power grid, so the cell's entry in signoff/yokedrail.toml states ``joined = ["VSS"]``.
 
@@ -146,6 +156,11 @@ The pulse outlasts the longest delay from a gate's input edge to BUSY, so a BUSY
 partial operand activity cannot set DONE (review case S1). A REQ held high through a reset never sets DONE when
 CLR falls, because no rising REQ has armed the sensor (review case V2).
 
+Every bench loads each gate output with 12.3 fF. A lone gate with 2 fF on each output gives a shorter pulse, and
+the comparator misses it at both corners, at 25/125 C and at -55 C. A chain of such gates still holds BUSY
+through its ripple, because each stage's pulse begins before the last one ends. signoff/pending lists the lone gate
+as ``plan:miss:one_gate_light_load`` (design review, case X2).
+
 A pipeline must hold CLR for longer than the completion path of the stage that drives REQ, so that REQ is low
 before CLR ends. The sensor itself needs CLR for the CLR-to-DONE delay in the table below. A CLR pulse shorter
 than the completion path can end with REQ still high, and then DONE stays low until the next rising REQ.
@@ -157,10 +172,9 @@ bench judges one gate against this sensor's own trip.
 Figures
 =======
 
-Every figure below comes from one ``signoff run signoff/yokedrail.toml`` of 2026-12-20 (``make signoff``), on
-the extracted yo_cscd and yo_cvsl_and2, whose lines ended SIGNOFF FAIL only because signoff/pending still held the
-rows of the sensor's views that this run passed. Figures without a row are those that the benches print beside their
-row figures. Every row of the sensor is met.
+Every figure below comes from one ``signoff run signoff/yokedrail.toml`` of 2026-12-21, the sign-off step of
+``make test``, on the extracted yo_cscd and yo_cvsl_and2. Figures without a row are those that the benches print
+beside their row figures. Every row of the sensor is met, at both corners, at -55 C and over the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -171,32 +185,32 @@ row figures. Every row of the sensor is met.
      - ss_3p00V_125C
      - Row
    * - DC trip current, mean of a 1.5 us ramp up and down (cscd_trip)
-     - 11.55 uA
-     - 6.46 uA
+     - 12.12 uA
+     - 5.19 uA
      -
    * - Smallest step that raises BUSY within 100 ns, in steps of 1% (cscd_trip)
-     - 11.55 uA
-     - 6.47 uA
+     - 12.12 uA
+     - 5.19 uA
      -
    * - step_vs_dc_pct (cscd_trip)
-     - 0.000006
-     - 0.0096
+     - 0.0002
+     - 0.012
      - trip_agreement, at most 5
    * - One gate's sensed peak (cscd_one_gate)
-     - 35.2 uA
-     - 19.1 uA
+     - 33.9 uA
+     - 17.8 uA
      -
    * - peak_over_trip (cscd_one_gate)
-     - 3.03
-     - 2.91
+     - 2.79
+     - 3.42
      - one_gate_peak, at least 2
    * - busy_pulses (cscd_one_gate)
      - 1
      - 1
      - one_gate_busy, at least 1
    * - Longest delay from a gate's input edge to BUSY (cscd_one_gate)
-     - 1.52 ns
-     - 2.41 ns
+     - 1.39 ns
+     - 2.18 ns
      -
    * - missed_done over 4 requests (cscd_req_only)
      - 0
@@ -207,40 +221,82 @@ row figures. Every row of the sensor is met.
      - 3.16 ns
      -
    * - Hold-off, BUSY fall to DONE rise (cscd_req_only)
-     - 1.18 ns
-     - 1.86 ns
+     - 0.71 ns
+     - 1.12 ns
      -
    * - REQ rise to DONE rise with no logic activity (cscd_req_only)
-     - 3.76 ns
-     - 6.08 ns
+     - 3.30 ns
+     - 5.36 ns
      -
    * - CLR rise to DONE fall (cscd_req_only)
-     - 0.28 ns
-     - 0.43 ns
+     - 0.29 ns
+     - 0.45 ns
      -
    * - false_done over 1 us of idle logic (cscd_idle)
      - 0
      - 0
      - idle_false_done, at most 0
    * - quiescent_over_trip, 1 us after the last transition (cscd_idle)
-     - 2.0e-7
-     - 9.6e-5
+     - 1.9e-7
+     - 1.2e-4
      - idle_quiescent, at most 0.25
    * - Sensor supply current, idle (cscd_idle)
-     - 147 uA
-     - 80 uA
+     - 140 uA
+     - 66 uA
      -
 
 The step and the DC trip agree to within the step size. At both corners the step of 100% of the ramp trip raised
 BUSY within its 100 ns window and the step of 99% did not, so the figure resolves the trip to 1%. The two ramp
-crossings lie 2.5% (tt) and 6.1% (ss) apart, so a single ramp of this speed would read a few percent off. The
-request pulse ends 2.32 ns (tt) and 3.83 ns (ss) after REQ rises, 0.80 ns and 1.42 ns after BUSY has risen from the
-slowest gate edge. The trip is 8% higher than on the schematic (10.65 uA at tt), since the extracted comparison node
-and SENSE carry wiring and junction capacitance.
+crossings lie 3.1% (tt) and 9.2% (ss) apart, so a single ramp of this speed would read a few percent off. The
+request pulse ends 2.37 ns (tt) and 3.90 ns (ss) after REQ rises, 0.98 ns and 1.72 ns after BUSY has risen from the
+slowest gate edge.
 
 Every pipeline stage pays the sensor's supply current. It is lower than the first prototype's 182 uA (tt) and
-102 uA (ss). The bias branch, the pre-bias, the reference and the comparator's inverter, which sits at its
+102 uA (ss). The bias branch, the pre-bias, the reference and the comparator's inverter, which sits near its
 threshold by design, carry nearly all of it.
+
+At -55 C the same runs give these figures, on the rows that end in ``_cold``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (bench), -55 C
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+     - Row
+   * - DC trip current (cscd_trip)
+     - 13.48 uA
+     - 4.16 uA
+     -
+   * - step_vs_dc_pct (cscd_trip)
+     - 0.0003
+     - 0.00006
+     - trip_agreement_cold, at most 5
+   * - One gate's sensed peak (cscd_one_gate)
+     - 37.0 uA
+     - 17.5 uA
+     -
+   * - peak_over_trip (cscd_one_gate)
+     - 2.74
+     - 4.17
+     -
+   * - busy_pulses (cscd_one_gate)
+     - 1
+     - 1
+     - one_gate_busy_cold, at least 1
+   * - Longest delay from a gate's input edge to BUSY (cscd_one_gate)
+     - 1.19 ns
+     - 1.69 ns
+     -
+   * - false_done over 1 us of idle logic (cscd_idle)
+     - 0
+     - 0
+     - idle_false_done_cold, at most 0
+   * - Sensor supply current, idle (cscd_idle)
+     - 160 uA
+     - 68 uA
+     -
 
 Timing after a chain, a burst and a skewed operand
 ===================================================
@@ -277,47 +333,95 @@ last output crosses 90% of its settled swing.
      - ss_3p00V_125C
      - Row
    * - margin_output_ns, DONE rise after the last output of the chain (cscd_chain)
-     - 2.12
-     - 3.45
+     - 1.86
+     - 3.56
      - done_after_outputs, at least 0
    * - margin_current_ns, DONE rise after the current's last fall below the trip (cscd_chain)
-     - 2.25
-     - 3.64
+     - 2.02
+     - 3.59
      - done_after_current, at least 0
    * - lag_ns, DONE rise after the last of 32 outputs (cscd_burst)
-     - 2.59
-     - 4.22
+     - 2.47
+     - 4.64
      - burst_lag_typical, at most 3 at tt, and burst_lag_slow, at most 6 at ss
    * - early_done over 13 leads (cscd_skew)
      - 0
      - 0
      - skew_early_done, at most 0
    * - Least margin of DONE over the last output (cscd_skew)
-     - 2.38 ns
-     - 3.91 ns
+     - 1.93 ns
+     - 3.55 ns
      -
    * - Leads at which x's BUSY fell before REQ rose, and at which BUSY was still high as REQ rose (cscd_skew)
      - 8 and 2
-     - 5 and 3
+     - 4 and 4
+     -
+   * - margin_output_ns at -55 C (cscd_chain)
+     - 1.50
+     - 2.74
+     - done_after_outputs_cold, at least 0
+   * - margin_current_ns at -55 C (cscd_chain)
+     - 1.68
+     - 2.76
+     - done_after_current_cold, at least 0
+   * - early_done over 13 leads at -55 C (cscd_skew)
+     - 0
+     - 0
+     - skew_early_done_cold, at most 0
+   * - Least margin of DONE over the last output at -55 C (cscd_skew)
+     - 1.55 ns
+     - 2.76 ns
+     -
+   * - Leads at which x's BUSY fell before REQ rose, and at which BUSY was still high as REQ rose, at -55 C
+       (cscd_skew)
+     - 9 and 1
+     - 6 and 3
      -
 
-The hold-off and the request pulse are those of the first benches (1.18 and 1.88 ns at tt, 1.86 and 3.16 ns at
-ss). The chain shows what the hold-off covers. With the trip at about a third of one gate's peak, the sensed
-current falls below the trip late in the edge, only 0.13 ns (tt) and 0.19 ns (ss) before the last output reaches
-90%. The schematic what-ifs of design review V1 timed the unsensed tail from the fall below half the peak, which
-comes earlier. DONE rises 2.25 ns (tt) and 3.64 ns (ss) after the fall below the trip, the comparator's recovery
-plus the hold-off, which leaves 2.12 ns and 3.45 ns after the last output. The burst lag keeps 0.41 ns of its
-3 ns at tt, so the hold-off cannot grow by much without a faster comparator.
+The hold-off and the request pulse are those of the first benches (0.71 and 1.88 ns at tt, 1.12 and 3.16 ns at
+ss). The chain shows what the hold-off and the comparator's recovery cover. With the trip at about a third of one
+gate's peak, the sensed current falls below the trip late in the edge, 0.16 ns (tt) and 0.03 ns (ss) before the
+last output reaches 90%. DONE rises 2.02 ns (tt) and 3.59 ns (ss) after that fall, the comparator's recovery plus
+the hold-off, which leaves 1.86 ns and 3.56 ns after the last output. The burst lag keeps 0.53 ns of its 3 ns at tt.
+At -55 C the first operand of the skew sweep raises BUSY on its own at both corners, so completion there rests on
+sensing and not only on the request pulse.
 
 Mismatch
 ========
 
-The row one_gate_mismatch runs cscd_one_gate in 30 mismatch samples at tt, and every sample must hold. In the
-sign-off run above, 28 samples gave one BUSY pulse, and samples 8 and 12 gave none: their DC trips were 16.3 and
-15.5 uA against a spread of 7.2 to 16.3 uA, because the trip is the small difference of the reference and the
-pre-bias. The row stands in signoff/pending. Two ways to narrow the spread are not tried yet: longer
-devices, as series stacks, in the pre-bias and reference mirrors, and a smaller pre-bias at the cost of a slower
-SENSE node.
+Three rows run benches over 30 mismatch samples with fixed seeds, and every sample must hold: one_gate_mismatch
+runs cscd_one_gate at tt, and done_after_outputs_mismatch_cold and done_after_current_mismatch_cold run cscd_chain
+at -55 C at both corners. signoff samples the typical corner unless a row names its corners, so the two chain rows
+name both. In the sign-off run above every sample held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure over 30 samples
+     - cscd_one_gate, tt, 25 C
+     - cscd_chain, tt, -55 C
+     - cscd_chain, ss, -55 C
+   * - dc_trip_ua
+     - 8.79 to 15.19
+     - 9.02 to 17.53
+     - 1.89 to 6.16
+   * - peak_over_trip
+     - 2.28 to 3.80
+     -
+     -
+   * - busy_pulses
+     - 1 in every sample
+     -
+     -
+   * - margin_output_ns
+     -
+     - 1.38 to 1.73
+     - 2.36 to 3.83
+   * - margin_current_ns
+     -
+     - 1.61 to 1.81
+     - 2.55 to 3.45
 
 Cost
 ====
@@ -327,516 +431,57 @@ times of each bench (Characterisation, section CI budget). ``python -m yokedrail
 build/signoff/yokedrail/spec BENCH ...`` splits the same time by corner and mismatch samples. ngspice counts this
 time on the clock, so it grows when other jobs share the cores.
 
-Most of a run goes to evaluating the device models. In one cscd_req_only run they took 57 of the 68 s, so a deck
-costs its transistor count times its Newton iterations. The extracted sensor holds 125 transistors and each
-yo_cvsl_and2 15, so sixteen gates carry two thirds of them. The iterations gather at input edges, BUSY flips and
-the supply ramp. On the slow current ramps only the step limit sets the time points.
-
-We cut the cost in two ways.
+Most of a run goes to evaluating the device models, so a deck costs its transistor count times its Newton
+iterations. The extracted sensor holds 130 transistors and each yo_cvsl_and2 15. The iterations gather at input
+edges, BUSY flips and the supply ramp, and on the slow current ramps the step limit sets the time points.
 
 - Where idle gates serve only as load on SENSE (cscd_one_gate, cscd_chain and cscd_skew), one of them stands in
   for all. A 0 V source meters its IDD current into SENSE, and a current-controlled source, Fidle, adds that
   current once for each of the others. Every idle gate sees the same nodes, so in a nominal run this is the full
-  net. In a mismatch sample the copies carry the mismatch of the gate that stands in, not their own. The sensor and
-  the switching gate come before it in the deck and draw the same mismatch as before, which the unchanged DC trip
-  of every sample confirms. tests/test_cscd.py checks that the stand-in counts every idle gate of each deck.
-- The step limit is raised from 0.5 ns to 1 ns in cscd_one_gate, to 5 ns in cscd_chain and to 2 ns in cscd_skew,
-  and from 1 ns to 2 ns in cscd_idle. Edges and BUSY flips still set their own steps. With 5 ns, mismatch sample 3
-  of cscd_one_gate stopped with "timestep too small" as BUSY fell on the ramp, so that deck keeps 1 ns. With 5 ns,
-  cscd_idle took more iterations than with 1 ns.
+  net. In a mismatch sample the copies carry the mismatch of the gate that stands in, not their own.
+  tests/test_cscd.py checks that the stand-in counts every idle gate of each deck.
+- The step limits are 1 ns in cscd_one_gate and cscd_idle, 0.5 ns in cscd_chain, 2 ns in cscd_skew, 5 ns and
+  2 ns in the two runs of cscd_trip, and 0.5 ns in cscd_req_only and cscd_burst. Edges and BUSY flips set their
+  own steps. The comparator's slow flip on a ramp stops a run with "timestep too small" at a longer limit:
+  cscd_idle at tt and -55 C with 2 ns, cscd_chain at tt and 25 C with 5 ns, and one of its 60 mismatch samples at
+  -55 C with 1 ns.
 
-cscd_idle keeps its sixteen gates, since its figure is their own current.
-
-Three decks stay as they were.
-
-- cscd_trip. Its step_vs_dc_pct compares two readings of the same current and is 6e-6 % at tt. The stand-in
-  moved it to 2.3e-4 %, and a 20 ns limit on the ramp run to 1.4e-4 %, through a change of 1 part in 10^5 in the DC
-  trip. A 5 ns limit on the step run kept every figure but saved only 6 to 7% of that run's iterations.
-- cscd_req_only. With the stand-in every timing held within 0.0003 ns, but done_after_clear, the highest DONE
-  level between 110 and 112 ns (0.14 mV at tt), moved by 6%. It is read at the first time point after 110 ns, so
-  any change of the time steps moves it.
-- cscd_burst. All sixteen gates switch and none is idle. Ending the run 15 ns earlier removed 3% of its time points.
-
-We compared every figure of the changed decks with the old decks at both corners, at 25 C and 125 C and at
--55 C, and over the 30 mismatch samples. Counts and 0/1 figures had to agree exactly, and every other figure
-within 1% or 0.02 ns. Every figure agreed. The failures of the circuit at -55 C stay as they were. At tt the trip
-ramp stops with "timestep too small" at 1.0853 us, and one gate raises no BUSY pulse at either corner.
-
-The runs are ``signoff sim signoff/yokedrail.toml BENCH --corner CORNER --samples 0``, one for each bench and
-corner, which also runs the -55 C rows of the bench, and ``signoff sim signoff/yokedrail.toml cscd_one_gate
---corner tt_3p30V_25C --samples 30`` for the mismatch samples. Each ran on the old decks (commit 8a8ddc2) and on
-the new ones, two or three at a time on a machine that other jobs shared. The old and new runs of each bench ran
-side by side, and the two sets of mismatch samples one after the other. Repeated runs of one deck differed by up
-to 0.18 core-minutes. The table gives a deck that stayed as it was the same cost after as before.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 9 9 9 9 9 9 9 9
-
-   * - Core-minutes
-     - tt before
-     - tt after
-     - tt -55 C before
-     - tt -55 C after
-     - ss before
-     - ss after
-     - ss -55 C before
-     - ss -55 C after
-   * - cscd_trip
-     - 0.39
-     - 0.39
-     - 0.21
-     - 0.21
-     - 0.45
-     - 0.45
-     - 0.48
-     - 0.48
-   * - cscd_one_gate
-     - 0.38
-     - 0.10
-     - 0.26
-     - 0.08
-     - 0.30
-     - 0.08
-     - 0.24
-     - 0.05
-   * - cscd_req_only
-     - 0.36
-     - 0.36
-     -
-     -
-     - 0.39
-     - 0.39
-     -
-     -
-   * - cscd_idle
-     - 0.28
-     - 0.21
-     - 0.25
-     - 0.23
-     - 0.27
-     - 0.23
-     - 0.33
-     - 0.19
-   * - cscd_chain
-     - 0.31
-     - 0.18
-     - 0.41
-     - 0.23
-     - 0.29
-     - 0.19
-     - 0.34
-     - 0.26
-   * - cscd_burst
-     - 0.25
-     - 0.25
-     -
-     -
-     - 0.14
-     - 0.14
-     -
-     -
-   * - cscd_skew
-     - 1.46
-     - 0.66
-     - 1.46
-     - 0.60
-     - 1.59
-     - 0.46
-     - 1.16
-     - 0.51
-   * - all seven
-     - 3.42
-     - 2.15
-     - 2.58
-     - 1.34
-     - 3.43
-     - 1.95
-     - 2.55
-     - 1.49
-   * - cscd_one_gate, 30 mismatch samples
-     - 15.47
-     - 3.03
-     -
-     -
-     -
-     -
-     -
-     -
-
-The seven benches now take 6.92 core-minutes at both corners and both temperatures, against 11.98 before, and the
-mismatch samples 3.03 against 15.47. The 9.96 core-minutes in all miss the 5 set for the benches and the samples
-together. The three decks left as they were take 2.67 of it and cscd_skew 2.23, whose thirteen handshakes are all
-edges. In the whole ``make test`` run of 49705b9 on eight cores with nothing else running, the same benches and
-samples took 8.49 core-minutes. signoff/pending lists the excess as plan:budget:sensor_benches.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 16 16 16
-
-   * - Figure (bench)
-     - tt before
-     - tt after
-     - ss before
-     - ss after
-   * - dc_trip_ua (cscd_trip)
-     - 11.553
-     - 11.553
-     - 6.4648
-     - 6.4648
-   * - ramp_up_ua (cscd_trip)
-     - 11.696
-     - 11.696
-     - 6.6619
-     - 6.6619
-   * - ramp_down_ua (cscd_trip)
-     - 11.411
-     - 11.411
-     - 6.2678
-     - 6.2678
-   * - step_trip_ua (cscd_trip)
-     - 11.553
-     - 11.553
-     - 6.4655
-     - 6.4655
-   * - step_vs_dc_pct (cscd_trip)
-     - 5.9607e-6
-     - 5.9607e-6
-     - 0.0096438
-     - 0.0096438
-   * - steps_raising_busy (cscd_trip)
-     - 4 of 7
-     - 4 of 7
-     - 4 of 7
-     - 4 of 7
-   * - dc_trip_ua (cscd_one_gate)
-     - 11.624
-     - 11.624
-     - 6.5487
-     - 6.5488
-   * - peak_ua (cscd_one_gate)
-     - 35.186
-     - 35.023
-     - 19.074
-     - 18.993
-   * - peak_over_trip (cscd_one_gate)
-     - 3.027
-     - 3.0129
-     - 2.9127
-     - 2.9002
-   * - busy_pulses (cscd_one_gate)
-     - 1
-     - 1
-     - 1
-     - 1
-   * - busy_delay_ns (cscd_one_gate)
-     - 1.5172
-     - 1.5166
-     - 2.4138
-     - 2.4134
-   * - pulse_rise (ns) (cscd_req_only)
-     - 40.496
-     - 40.496
-     - 40.723
-     - 40.723
-   * - pulse_fall (ns) (cscd_req_only)
-     - 42.374
-     - 42.374
-     - 43.879
-     - 43.879
-   * - busy_fall (ns) (cscd_req_only)
-     - 42.626
-     - 42.626
-     - 44.267
-     - 44.267
-   * - done_rise (ns) (cscd_req_only)
-     - 43.81
-     - 43.81
-     - 46.127
-     - 46.127
-   * - clear_rise (ns) (cscd_req_only)
-     - 108.05
-     - 108.05
-     - 108.05
-     - 108.05
-   * - done_fall (ns) (cscd_req_only)
-     - 108.33
-     - 108.33
-     - 108.48
-     - 108.48
-   * - done_after_clear (cscd_req_only)
-     - 1.3542e-4
-     - 1.3542e-4
-     - 4.9297e-4
-     - 4.9297e-4
-   * - pulse_ns (cscd_req_only)
-     - 1.8781
-     - 1.8781
-     - 3.1559
-     - 3.1559
-   * - hold_off_ns (cscd_req_only)
-     - 1.1842
-     - 1.1842
-     - 1.8607
-     - 1.8607
-   * - clear_ns (cscd_req_only)
-     - 0.2806
-     - 0.2806
-     - 0.4262
-     - 0.4262
-   * - missed_done (cscd_req_only)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - requests (cscd_req_only)
-     - 4
-     - 4
-     - 4
-     - 4
-   * - done_delay_ns (cscd_req_only)
-     - 3.7603
-     - 3.7603
-     - 6.0775
-     - 6.0775
-   * - sensor_supply_ua (cscd_idle)
-     - 147.46
-     - 147.46
-     - 80.478
-     - 80.478
-   * - dc_trip_ua (cscd_idle)
-     - 11.624
-     - 11.625
-     - 6.5487
-     - 6.5502
-   * - false_done (cscd_idle)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - quiescent_ua (cscd_idle)
-     - 2.3323e-6
-     - 2.3323e-6
-     - 6.2703e-4
-     - 6.2703e-4
-   * - quiescent_over_trip (cscd_idle)
-     - 2.0064e-7
-     - 2.0063e-7
-     - 9.5749e-5
-     - 9.5727e-5
-   * - dc_trip_ua (cscd_chain)
-     - 11.624
-     - 11.627
-     - 6.5487
-     - 6.5517
-   * - margin_output_ns (cscd_chain)
-     - 2.1219
-     - 2.1192
-     - 3.4461
-     - 3.4461
-   * - margin_current_ns (cscd_chain)
-     - 2.2549
-     - 2.2579
-     - 3.6373
-     - 3.6375
-   * - lag_ns (cscd_burst)
-     - 2.5916
-     - 2.5916
-     - 4.2206
-     - 4.2206
-   * - early_done (cscd_skew)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - points (cscd_skew)
-     - 13
-     - 13
-     - 13
-     - 13
-   * - least_margin_ns (cscd_skew)
-     - 2.3778
-     - 2.3783
-     - 3.9054
-     - 3.9051
-   * - busy_fell_before_request (cscd_skew)
-     - 8
-     - 8
-     - 5
-     - 5
-   * - busy_high_at_request (cscd_skew)
-     - 2
-     - 2
-     - 3
-     - 3
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 16 16 16
-
-   * - Figure (bench), -55 C
-     - tt before
-     - tt after
-     - ss before
-     - ss after
-   * - timestep too small at (us) (cscd_trip)
-     - 1.0853
-     - 1.0853
-     - no
-     - no
-   * - dc_trip_ua (cscd_trip)
-     - no figure
-     - no figure
-     - 12.441
-     - 12.441
-   * - ramp_up_ua (cscd_trip)
-     - no figure
-     - no figure
-     - 12.605
-     - 12.605
-   * - ramp_down_ua (cscd_trip)
-     - no figure
-     - no figure
-     - 12.278
-     - 12.278
-   * - step_trip_ua (cscd_trip)
-     - no figure
-     - no figure
-     - 12.441
-     - 12.441
-   * - step_vs_dc_pct (cscd_trip)
-     - no figure
-     - no figure
-     - 3.3485e-4
-     - 3.3485e-4
-   * - steps_raising_busy (cscd_trip)
-     - no figure
-     - no figure
-     - 4 of 7
-     - 4 of 7
-   * - dc_trip_ua (cscd_one_gate)
-     - 15.729
-     - 15.728
-     - 12.493
-     - 12.493
-   * - peak_ua (cscd_one_gate)
-     - 38.108
-     - 38.072
-     - 19.068
-     - 19.082
-   * - peak_over_trip (cscd_one_gate)
-     - 2.4229
-     - 2.4206
-     - 1.5263
-     - 1.5274
-   * - busy_pulses (cscd_one_gate)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - busy_delay_ns (cscd_one_gate)
-     - 1.4957
-     - 1.4953
-     - no figure
-     - no figure
-   * - sensor_supply_ua (cscd_idle)
-     - 185.95
-     - 185.95
-     - 126.44
-     - 126.44
-   * - dc_trip_ua (cscd_idle)
-     - 15.728
-     - 15.73
-     - 12.493
-     - 12.493
-   * - false_done (cscd_idle)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - quiescent_ua (cscd_idle)
-     - 8.2314e-8
-     - 8.2307e-8
-     - 6.6843e-8
-     - 6.6843e-8
-   * - quiescent_over_trip (cscd_idle)
-     - 5.2335e-9
-     - 5.2326e-9
-     - 5.3505e-9
-     - 5.3505e-9
-   * - dc_trip_ua (cscd_chain)
-     - 15.729
-     - 15.731
-     - 12.493
-     - 12.497
-   * - margin_output_ns (cscd_chain)
-     - 1.6782
-     - 1.6782
-     - 2.0352
-     - 2.0295
-   * - margin_current_ns (cscd_chain)
-     - 1.8693
-     - 1.8693
-     - 2.4542
-     - 2.4531
-   * - early_done (cscd_skew)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - points (cscd_skew)
-     - 13
-     - 13
-     - 13
-     - 13
-   * - least_margin_ns (cscd_skew)
-     - 1.9226
-     - 1.9229
-     - 2.507
-     - 2.507
-   * - busy_fell_before_request (cscd_skew)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - busy_high_at_request (cscd_skew)
-     - 0
-     - 0
-     - 0
-     - 0
-
-Over the 30 mismatch samples of cscd_one_gate, samples 8 and 12 raise no BUSY pulse on both decks, and the others
-one each.
+We compared the decks as they stand with the full decks of sixteen gates and with the longer step limits, on the
+extracted sensor at both corners, at 25/125 C and at -55 C, in ngspice runs with sign-off's model header that are
+not committed. Every figure agreed within 1% or 0.02 ns where both runs converged, and counts agreed exactly.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure over 30 samples at tt (cscd_one_gate)
-     - Before
-     - After
-     - Largest difference in one sample
-   * - dc_trip_ua
-     - 7.247 to 16.34
-     - 7.247 to 16.34
-     - 0.004%
-   * - peak_ua
-     - 33.30 to 36.47
-     - 33.08 to 36.62
-     - 0.69% (sample 2)
-   * - peak_over_trip
-     - 2.038 to 4.920
-     - 2.024 to 4.920
-     - 0.69% (sample 2)
-   * - busy_delay_ns, in the 29 samples that print it
-     - 1.382 to 1.792
-     - 1.382 to 1.794
-     - 0.0018 ns
-   * - busy_pulses
-     - 0 in samples 8 and 12, else 1
-     - 0 in samples 8 and 12, else 1
-     - none
+   * - Deck compared
+     - Figures compared
+     - Largest difference
+     - Runs not compared
+   * - cscd_one_gate with sixteen gates
+     - dc_trip_ua, peak_ua, peak_over_trip, busy_pulses, busy_delay_ns
+     - peak_ua 0.44% (tt)
+     -
+   * - cscd_chain with sixteen gates
+     - dc_trip_ua, margin_output_ns, margin_current_ns
+     - margin_current_ns 0.006 ns (ss)
+     -
+   * - cscd_skew with sixteen gates
+     - all five
+     - least_margin_ns 0.0006 ns (ss -55 C)
+     - tt at 25 C, where the post script refused the full deck's table for a repeated time point
+   * - cscd_chain at a 5 ns limit
+     - dc_trip_ua, margin_output_ns, margin_current_ns
+     - margin_current_ns 0.006 ns (ss)
+     - tt at 25 C, which stopped
+   * - cscd_idle at a 2 ns limit
+     - dc_trip_ua, false_done, quiescent_ua, quiescent_over_trip
+     - quiescent_ua 0.016% (ss -55 C)
+     - tt at -55 C, which stopped
 
+In the sign-off run above the sensor benches took 44.9 core-minutes, of which the 64 runs of cscd_chain took 29.0
+and the 34 of cscd_one_gate 5.3, with other jobs sharing the cores. signoff/pending lists the excess over the
+budget as plan:budget:sensor_benches.
 
 Second simulation
 =================

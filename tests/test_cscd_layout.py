@@ -38,7 +38,7 @@ def test_committed_stick_is_what_the_generator_writes():
 def test_channels_lie_between_the_nearest_pads_with_m1_b_to_spare():
     module = generator()
     _, router, _ = module.placed(Rules.of_kit(module.KIT))
-    assert [y // 420 for y in router.channel(0)] == list(range(4, 13))
+    assert [y // 420 for y in router.channel(0)] == list(range(5, 13))
     assert [y // 420 for y in router.channel(1)] == list(range(23, 33))
 
 
@@ -64,3 +64,22 @@ def test_same_net_pads_closer_than_m1_b_are_bridged():
     spans = router.tall(key)
     bridged = [span for span in spans if span[1] - span[0] > 2 * router.pad]
     assert bridged and all(any(low <= gate - 100 and gate + 100 <= high for gate in gates) for low, high in bridged)
+
+
+def pmos_margin(module, rules):
+    layout, _, width = module.placed(rules)
+    right = max(run["xs"][-1] + layout.end for run in layout.rows if run["kind"] == "pmos")
+    return width - right
+
+
+def test_last_pmos_active_keeps_nw_c1_from_the_right_edge():
+    module = generator()
+    rules = Rules.of_kit(module.KIT)
+    assert pmos_margin(module, rules) == rules["NW_c1"]
+
+
+def test_a_narrower_nw_c1_narrows_the_cell(tmp_path):
+    module = generator()
+    narrower = rules_with(tmp_path, NW_c1=0.52)
+    assert pmos_margin(module, narrower) == narrower["NW_c1"]
+    assert module.placed(narrower)[2] == module.placed(Rules.of_kit(module.KIT))[2] - 100

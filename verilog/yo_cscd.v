@@ -52,8 +52,8 @@ module yo_cscd (
 
     specify
         // Written by yokedrail.verilog from yokedrail_tt_3p30V_25C.lib at 0.1 ns input slew and 0.01 pF load; do not edit.
-        (CLR => DONE) = 0.379;
-        (REQ => DONE) = (3.945, 0.538);
+        (CLR => DONE) = 0.396;
+        (REQ => DONE) = (3.487, 0.555);
     endspecify
 
 endmodule

@@ -25,9 +25,12 @@ BAR_REACH = 100
 PINS = {"SENSE": "input", "REQ": "input", "CLR": "input", "DONE": "output"}
 LABELS = ["BUSY"]
 CROSSING = ("pulse", "idle_b")
-# The stage counts of the schematic, which LVS holds the layout to
+# The stage counts and input branches of the schematic, which LVS holds the layout to
 PULSE_STAGES = 6
-HOLD_STAGES = 3
+HOLD_STAGES = 1
+INPUT_BRANCHES = ("SENSE", "compare", "compare", "SENSE") * 2 + ("SENSE", "compare")
+# The bias and the mirrors to SENSE and the comparison node are PMOS, the input mirror NMOS.
+KIND = {"bias": "pmos", "SENSE": "nmos"}
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -71,17 +74,26 @@ def nor(name, inputs, out):
 # CIRCUIT
 # The sensor of yokedrail/schematics/cells.py, in the order placed along each row.
 
+def series_branches(name, gate, width, ends):
+    """Branches of two devices in series with one gate, side by side between the nets in ends."""
+    nets = [ends[0]]
+    for at, end in enumerate(ends[1:]):
+        nets += [f"{name}{at}_s", end]
+    return Group(name, [gate] * 2 * (len(ends) - 1), {KIND[gate]: (width, nets)})
+
+
 def bottom_groups():
-    stack = ["bias"] + [f"stack{at}" for at in range(7)] + ["VSS"]
-    mirror = ["SENSE", "VSS", "compare", "VSS", "SENSE", "VSS", "compare", "VSS", "SENSE"]
+    inputs = ["SENSE"] + [drain if at % 2 else "VSS" for at, drain in enumerate(INPUT_BRANCHES)]
     groups = [
-        Group("bias_stack", ["VDD"] * 8, {"nmos": (0.3, stack)}),
-        Group("bias_diode", ["bias", "bias"], {"pmos": (1.2, ["SENSE", "VDD", "bias"])}),
-        Group("input", ["SENSE"] * 8, {"nmos": (0.8, mirror)}),
-        Group("reference", ["bias", "bias"], {"pmos": (0.9, ["compare", "VDD", "compare"])}),
-        Group("clamp_up", ["amplified"] * 5, {"nmos": (0.8, ["VDD", "compare"] * 3)}),
-        Group("clamp_down", ["amplified"], {"pmos": (1.0, ["VSS", "compare"])}),
-        inverter("amplify", "compare", "amplified"),
+        Group("bias_sink", ["bias", "bias_mid"], {"nmos": (1.2, ["bias", "bias_mid", "VSS"])}),
+        series_branches("bias_diode", "bias", 1.2, ["bias", "VDD", "bias"]),
+        series_branches("reference", "bias", 1.2, ["VDD", "compare", "VDD", "compare", "VDD"]),
+        series_branches("prebias", "bias", 1.5, ["VDD", "SENSE", "VDD"]),
+        series_branches("input", "SENSE", 1.2, inputs),
+        Group("clamp_up", ["amplified"] * 2, {"nmos": (0.8, ["compare", "VDD", "compare"])}),
+        Group("clamp_down", ["amplified"] * 2, {"pmos": (1.0, ["VSS", "compare", "VSS"])}),
+        Group("amplify", ["compare", "compare"],
+              {"pmos": (1.0, ["VDD", "amplified", "VDD"]), "nmos": (0.4, ["VSS", "amplified"])}, {"nmos": (0, 0)}),
         Group("slice", ["amplified", "amplified"], {"pmos": (1.0, ["VDD", "sliced", "VDD"]), "nmos": (0.3, ["VSS", "sliced"])},
               {"nmos": (0, 0)}),
         inverter("sensed", "sliced", "sensed"),
@@ -527,7 +539,9 @@ def placed(rules):
     for net, x in zip(CROSSING, feeds):
         for half in (0, 1):
             router.terminal(net, half, "cross", x)
-    return layout, router, max(widths)
+    # Sign-off checks the cell with nothing beside its right side, so the NWell must enclose P+ there by itself.
+    pmos_right = max(run["xs"][-1] + layout.end for run in layout.rows if run["kind"] == "pmos")
+    return layout, router, max(*widths, pmos_right + layout.r["NW_c1"])
 
 
 def build(rules=None):

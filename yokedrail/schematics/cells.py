@@ -122,9 +122,21 @@ NARROW_P = IhpMosHvParams(w=0.3 * µ, l=0.45 * µ)
 NARROW_N = IhpMosHvParams(w=0.3 * µ, l=0.45 * µ)
 BUSY_P = IhpMosHvParams(w=2.0 * µ, l=0.45 * µ)
 BUSY_N = IhpMosHvParams(w=1.0 * µ, l=0.45 * µ)
-BIAS_STACK = 8
+BIAS_P = IhpMosHvParams(w=1.2 * µ, l=0.45 * µ)
+BIAS_N = IhpMosHvParams(w=1.2 * µ, l=0.45 * µ)
+PREBIAS = IhpMosHvParams(w=1.5 * µ, l=0.45 * µ)
+REFERENCE = IhpMosHvParams(w=1.2 * µ, l=0.45 * µ)
+INPUT = IhpMosHvParams(w=1.2 * µ, l=0.45 * µ)
+AMPLIFY_P = IhpMosHvParams(w=2.0 * µ, l=0.45 * µ)
+AMPLIFY_N = IhpMosHvParams(w=0.4 * µ, l=0.45 * µ)
 PULSE_STAGES = 6
-HOLD_STAGES = 3
+HOLD_STAGES = 1
+# Branches of two devices in series, which the layout places side by side. The input diode and mirror have five
+# branches each, interleaved diode, mirror, mirror, diode.
+BIAS_BRANCHES = 2
+PREBIAS_BRANCHES = 2
+REFERENCE_BRANCHES = 4
+INPUT_BRANCHES = ("SENSE", "compare", "compare", "SENSE") * 2 + ("SENSE", "compare")
 
 
 class Sensor:
@@ -142,6 +154,12 @@ class Sensor:
 
     def pmos(self, name, params, d, g, s):
         self.module.add(HV_PMOS(params)(d=self.net(d), g=self.net(g), s=self.net(s), b=self.net("VDD")), name=name)
+
+    def series(self, name, kind, params, d, g, s):
+        """Two devices in series with one gate, for a longer channel than the template's length."""
+        add = self.pmos if kind == "p" else self.nmos
+        add(f"{name}_0", params, d, g, f"{name}_s")
+        add(f"{name}_1", params, f"{name}_s", g, s)
 
     def inverter(self, name, a, y, p=LOGIC_P, n=LOGIC_N):
         self.pmos(f"{name}_up", p, y, a, "VDD")
@@ -173,26 +191,29 @@ def sensor():
     cell = Sensor(module)
 
     # BIAS
-    # A copy of the gate's diode PMOS carries the current of a stack of narrow NMOS with gates on VDD,
-    # so the pre-bias and the reference follow a pull-down current over the corners.
-    cell.pmos("bias_diode", CVSL_DIODE, "bias", "bias", "VDD")
-    for at in range(BIAS_STACK):
-        source = "VSS" if at == BIAS_STACK - 1 else f"stack{at}"
-        cell.nmos(f"bias_stack{at}", NARROW_N, "bias" if at == 0 else f"stack{at - 1}", "VDD", source)
-    cell.pmos("prebias", IhpMosHvParams(w=1.2 * µ, l=0.45 * µ), "SENSE", "bias", "VDD")
-    cell.pmos("reference", IhpMosHvParams(w=1.8 * µ, l=0.45 * µ), "compare", "bias", "VDD")
+    # A PMOS diode over two NMOS diodes sets a bias that changes little between -55 C and 125 C, like the current
+    # that a gate's diode PMOS lets through, where a stack of NMOS switches nearly doubles at cold.
+    for at in range(BIAS_BRANCHES):
+        cell.series(f"bias_diode{at}", "p", BIAS_P, "bias", "bias", "VDD")
+    cell.nmos("bias_upper", BIAS_N, "bias", "bias", "bias_mid")
+    cell.nmos("bias_lower", BIAS_N, "bias_mid", "bias_mid", "VSS")
+    for at in range(PREBIAS_BRANCHES):
+        cell.series(f"prebias{at}", "p", PREBIAS, "SENSE", "bias", "VDD")
+    for at in range(REFERENCE_BRANCHES):
+        cell.series(f"reference{at}", "p", REFERENCE, "compare", "bias", "VDD")
 
     # INPUT MIRROR
-    cell.nmos("input_diode", IhpMosHvParams(w=3.2 * µ, l=0.45 * µ), "SENSE", "SENSE", "VSS")
-    cell.nmos("input_mirror", IhpMosHvParams(w=3.2 * µ, l=0.45 * µ), "compare", "SENSE", "VSS")
+    for at, drain in enumerate(INPUT_BRANCHES):
+        cell.series(f"input{at}", "n", INPUT, drain, "SENSE", "VSS")
 
     # CLAMPED COMPARATOR
-    # Source followers from the inverter output hold the comparison node near the inverter threshold.
-    cell.inverter("amplify", "compare", "amplified")
-    cell.nmos("clamp_up", IhpMosHvParams(w=4.0 * µ, l=0.45 * µ), "VDD", "amplified", "compare")
-    cell.pmos("clamp_down", LOGIC_P, "VSS", "amplified", "compare")
+    # A skewed inverter puts its threshold near the level at which the PMOS follower holds the comparison node
+    # with no sensed current, so a short pulse need not first pull that node across a dead band.
+    cell.inverter("amplify", "compare", "amplified", AMPLIFY_P, AMPLIFY_N)
+    cell.nmos("clamp_up", IhpMosHvParams(w=1.6 * µ, l=0.45 * µ), "VDD", "amplified", "compare")
+    cell.pmos("clamp_down", IhpMosHvParams(w=2.0 * µ, l=0.45 * µ), "VSS", "amplified", "compare")
 
-    # The first buffer switches high on the amplified node, so BUSY falls as soon as the upper clamp lets go.
+    # The first buffer switches high on the amplified node, so BUSY falls as soon as the upper follower lets go.
     cell.inverter("slice", "amplified", "sliced", IhpMosHvParams(w=2.0 * µ, l=0.45 * µ), NARROW_N)
     cell.inverter("sensed", "sliced", "sensed")
 

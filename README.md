@@ -20,7 +20,7 @@ yokedrail is a 3.3 V cell library for IHP SG13G2 that ports the current-sensing 
 
 The build is incremental: each view is a file target with its true sources, so a second `make` does nothing. Characterisation runs `WORKERS` ngspice processes of one thread each (`make WORKERS=2`, default the number of cores), and prints the count. The tests run on as many pytest-xdist workers. A new cell needs its folder under cells/ (stick file and description), its Hdl21 schematic and its entries in signoff/yokedrail.toml. A cell described with `drawn = false` has its schematic only. After a change to the sensor's devices, run `.venv/bin/python cells/yo_cscd/yo_cscd.py`, which writes the sensor's stick file; a test checks that the committed file is its output.
 
-`make block` takes its floorplan from three variables, named and meant as in the OpenROAD flow scripts and given like `make block CORE_UTILIZATION=50`. Their defaults give the block its five rows of 140 sites. The sensor yo_cscd spans two rows and 96 sites, so a core narrower than that stops the flow in place_double_height.
+`make block` takes its floorplan from three variables, named and meant as in the OpenROAD flow scripts and given like `make block CORE_UTILIZATION=50`. Their defaults give the block its five rows of 140 sites. The sensor yo_cscd spans two rows and 117 sites, so a core narrower than that stops the flow in place_double_height.
 
 | variable | default | what it sets |
 |---|---|---|
