@@ -411,8 +411,9 @@ Review of the second sensor circuit
 ===================================
 
 One reviewer, given the specification, the locked limits and the design of
-the second sensor circuit before it was laid out, worked cases by hand and
-with schematic decks of the sensor and yo_cvsl_and2. Nothing ran on layout.
+the second sensor circuit before it was laid out, worked cases by
+calculation and with schematic decks of the sensor and yo_cvsl_and2. Nothing
+ran on layout.
 
 .. list-table::
    :header-rows: 1

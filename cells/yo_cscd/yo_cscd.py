@@ -29,8 +29,6 @@ CROSSING = ("pulse", "idle_b")
 PULSE_STAGES = 6
 HOLD_STAGES = 1
 INPUT_BRANCHES = ("SENSE", "compare", "compare", "SENSE") * 2 + ("SENSE", "compare")
-# The bias and the mirrors to SENSE and the comparison node are PMOS, the input mirror NMOS.
-KIND = {"bias": "pmos", "SENSE": "nmos"}
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -74,22 +72,22 @@ def nor(name, inputs, out):
 # CIRCUIT
 # The sensor of yokedrail/schematics/cells.py, in the order placed along each row.
 
-def series_branches(name, gate, width, ends):
+def series_branches(name, kind, gate, width, ends):
     """Branches of two devices in series with one gate, side by side between the nets in ends."""
     nets = [ends[0]]
     for at, end in enumerate(ends[1:]):
         nets += [f"{name}{at}_s", end]
-    return Group(name, [gate] * 2 * (len(ends) - 1), {KIND[gate]: (width, nets)})
+    return Group(name, [gate] * 2 * (len(ends) - 1), {kind: (width, nets)})
 
 
 def bottom_groups():
     inputs = ["SENSE"] + [drain if at % 2 else "VSS" for at, drain in enumerate(INPUT_BRANCHES)]
     groups = [
         Group("bias_sink", ["bias", "bias_mid"], {"nmos": (1.2, ["bias", "bias_mid", "VSS"])}),
-        series_branches("bias_diode", "bias", 1.2, ["bias", "VDD", "bias"]),
-        series_branches("reference", "bias", 1.2, ["VDD", "compare", "VDD", "compare", "VDD"]),
-        series_branches("prebias", "bias", 1.5, ["VDD", "SENSE", "VDD"]),
-        series_branches("input", "SENSE", 1.2, inputs),
+        series_branches("bias_diode", "pmos", "bias", 1.2, ["bias", "VDD", "bias"]),
+        series_branches("reference", "pmos", "bias", 1.2, ["VDD", "compare", "VDD", "compare", "VDD"]),
+        series_branches("prebias", "pmos", "bias", 1.5, ["VDD", "SENSE", "VDD"]),
+        series_branches("input", "nmos", "SENSE", 1.2, inputs),
         Group("clamp_up", ["amplified"] * 2, {"nmos": (0.8, ["compare", "VDD", "compare"])}),
         Group("clamp_down", ["amplified"] * 2, {"pmos": (1.0, ["VSS", "compare", "VSS"])}),
         Group("amplify", ["compare", "compare"],
