@@ -27,8 +27,8 @@ is not built yet names the part that will carry it.
        comparison node and size the mirror ratio so that one gate on a fully
        loaded SENSE net raises BUSY. DONE is also judged against the logic
        outputs.
-     - The cvsl_sense bench sets yo_cvsl_and2's mirror against the planned
-       trip current (row cvsl_sense_peak, at least 2). The cscd_one_gate
+     - The cvsl_sense bench sets yo_cvsl_and2's mirror against the schematic
+       prototype's trip (row cvsl_sense_peak, at least 2). The cscd_one_gate
        bench of yo_cscd (rows one_gate_peak and one_gate_busy) passes on the
        extracted sensor, and so does its cscd_chain bench. Single-bit
        ripple vectors at ss in the demonstrator bench yo_demo_add2 are not

@@ -166,8 +166,8 @@ before CLR ends. The sensor itself needs CLR for the CLR-to-DONE delay in the ta
 than the completion path can end with REQ still high, and then DONE stays low until the next rising REQ.
 
 yo_cvsl_and2's mirror is assumed at its drawn 2:1 ratio (diode 1.2 um, mirror 2.4 um). The cvsl_sense bench
-still sets that gate against the trip of the first prototype (5.8 uA at tt and 3.2 uA at ss). The cscd_one_gate
-bench judges one gate against this sensor's own trip.
+still sets that gate, into a stand-in for the sensor's input, against the schematic prototype's trip (5.8 uA at tt
+and 3.2 uA at ss). The cscd_one_gate bench judges one gate against this sensor's own trip.
 
 Figures
 =======
