@@ -410,10 +410,10 @@ them. The sensor's rows were met in the signoff run of ``make test`` of
 Review of the second sensor circuit
 ===================================
 
-One reviewer, given the specification, the locked limits and the design of
-the second sensor circuit before it was laid out, worked cases by
-calculation and with schematic decks of the sensor and yo_cvsl_and2. Nothing
-ran on layout.
+The review had the specification, the locked limits and the design of the
+second sensor circuit before it was laid out, and nothing else. Its cases
+were worked by calculation and with schematic decks of the sensor and
+yo_cvsl_and2. Nothing ran on layout.
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +436,8 @@ ran on layout.
    * - X2
      - One gate with 2 fF on each output, in place of the benches' 12.3 fF,
        raises no BUSY at tt or ss, at 25/125 C or -55 C, and 4 of 30 samples
-       at tt miss it in the reviewer's schematic decks. Its current stays
-       above the trip for only 0.4 to 0.6 ns.
+       at tt miss it in schematic decks that are not committed. Its current
+       stays above the trip for only 0.4 to 0.6 ns.
      - Open. A chain with 3 fF on each output still holds BUSY through its
        ripple, with DONE at least 1.44 ns after its last output over 30
        samples at -55 C at both corners.

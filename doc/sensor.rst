@@ -52,7 +52,7 @@ has 120 devices.
    * - Bias branch
      - PMOS diode of two branches of 1.2, two in series; NMOS diodes 1.2 over 1.2
      - A diode stack from VDD to VSS. From each corner's own temperature to -55 C its current changes by 14% or
-       less, about as the current that a gate's diode PMOS lets through, so the trip no longer doubles at cold.
+       less, about as the current that a gate's diode PMOS lets through, so the trip changes little at -55 C.
    * - Pre-bias
      - two branches of PMOS 1.5, two in series, from the bias
      - A standing current into SENSE, which keeps the input diode conducting and SENSE at a low impedance.

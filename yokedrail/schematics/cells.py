@@ -192,7 +192,7 @@ def sensor():
 
     # BIAS
     # A PMOS diode over two NMOS diodes sets a bias that changes little between -55 C and 125 C, like the current
-    # that a gate's diode PMOS lets through, where a stack of NMOS switches nearly doubles at cold.
+    # that a gate's diode PMOS lets through.
     for at in range(BIAS_BRANCHES):
         cell.series(f"bias_diode{at}", "p", BIAS_P, "bias", "bias", "VDD")
     cell.nmos("bias_upper", BIAS_N, "bias", "bias", "bias_mid")
