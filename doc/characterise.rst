@@ -180,7 +180,7 @@ The projection counts runs and their cost.
 * The serial part is the sum of each recorded step's, so the projection keeps today's.
 * The two-core wall time is the serial part and half the rest.
 
-We ran ``.ci/run`` at commit 22e0897 on a clean clone, pinned to two cores with ``taskset -c 0,1``, with an empty HOME and CI set. It passed in 13.4 minutes of wall time and 25.1 core-minutes, with SIGNOFF OPEN and pytest at 1026 passed and 1 xfailed.
+We ran ``.ci/run`` at commit 76688c6 on a clean clone, pinned to two cores with ``taskset -c 0,1``, with an empty HOME and CI set. It passed in 28.2 minutes of wall time and 51.9 core-minutes, with SIGNOFF OPEN and pytest at 1031 passed and 1 xfailed.
 
 .. list-table::
    :header-rows: 1
@@ -191,43 +191,43 @@ We ran ``.ci/run`` at commit 22e0897 on a clean clone, pinned to two cores with 
      - Core-minutes
      - Budget
    * - build stage
-     - 172
-     - 5.0
+     - 258
+     - 7.5
      -
    * - views (build less characterisation)
-     - 43
-     - 0.69
+     - 62
+     - 1.00
      - 3
    * - characterisation
-     - 129
-     - 4.27
+     - 196
+     - 6.49
      - 15
    * - test stage
-     - 632
-     - 20.2
+     - 1432
+     - 44.4
      -
    * - block
-     - 9
-     - 0.14
+     - 116
+     - 1.92
      - 3
    * - sign-off, with the benches
-     - 532
-     - 17.02
+     - 1170
+     - 37.64
      -
    * - pytest, 2 workers
-     - 90
-     - 2.99
+     - 144
+     - 4.75
      - 5
    * - whole run
-     - 804
-     - 25.1
+     - 1690
+     - 51.9
      - 90, and 55 minutes wall on two cores
    * - serial part
-     - 102
+     - 270
      -
      - 10 minutes wall
 
-Its projection follows. The benches are priced by their analysis time (11.46 core-minutes now), so they are part of sign-off's 17.02. The two-core wall time that the projection gives for today, 13.4 minutes, is the one the run took.
+Its projection follows. The benches are priced by their analysis time (28.67 core-minutes now), so they are part of sign-off's 37.64. The two-core wall time that the projection gives for today, 28.1 minutes, is within 0.1 minute of the run's.
 
 .. list-table::
    :header-rows: 1
@@ -241,21 +241,21 @@ Its projection follows. The benches are priced by their analysis time (11.46 cor
      - Budget
    * - views
      - 1
-     - 0.69
+     - 1.00
      - 1
-     - 0.69
+     - 1.00
      - 3
    * - characterisation
      - 216
-     - 4.28
+     - 6.49
      - 550
-     - 8.49
+     - 13.00
      - 15
    * - benches
-     - 62
-     - 11.46
-     - 138
-     - 23.92
+     - 122
+     - 28.67
+     - 198
+     - 44.07
      - 25
    * - upset study
      - 0
@@ -271,39 +271,39 @@ Its projection follows. The benches are priced by their analysis time (11.46 cor
      - 6
    * - block
      - 1
-     - 0.14
+     - 1.93
      - 1
-     - 0.14
+     - 1.93
      - 3
    * - sign-off's other checks
      - 1
-     - 5.56
+     - 8.96
      - 1
-     - 13.90
+     - 22.41
      -
    * - pytest
      - 1
-     - 2.99
+     - 4.75
      - 1
-     - 7.47
+     - 11.87
      - 5
    * - whole
      -
-     - 25.12
+     - 51.80
      -
-     - 527.28
+     - 566.94
      - 90
    * - serial part (wall)
      -
-     - 1.63
+     - 4.40
      -
-     - 1.63
+     - 4.40
      - 10
    * - two cores (wall)
      -
-     - 13.4
+     - 28.1
      -
-     - 264.5
+     - 285.7
      - 60
 
-Every stage fits its budget today, though the sensor benches miss the 5 core-minutes set for them (*Current sensor*, section Cost). For the complete library, characterisation still fits. The benches come to 23.9 core-minutes here and to 25.6 in a ``make test`` run of 49705b9 on eight cores, so they sit at their budget of 25. pytest, taken to grow with the count of characterised cells, goes past its 5. The upset study, priced as a plain bisection of every node, breaks its budget by a factor of 19 and takes the whole run past 90 core-minutes. Each stage over its budget, now or in the projection, has a ``plan:budget`` row in signoff/pending.
+The benches are over their budget today, and the sensor benches miss the 5 core-minutes set for them (*Current sensor*, section Cost). The other stages fit. For the complete library, characterisation still fits, while the benches come to 44.1 core-minutes and pytest, taken to grow with the count of characterised cells, to 11.9. The upset study, priced as a plain bisection of every node, breaks its budget by a factor of 19 and takes the whole run past 90 core-minutes. Each stage over its budget, now or in the projection, has a ``plan:budget`` row in signoff/pending.

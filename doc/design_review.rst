@@ -99,8 +99,8 @@ is not built yet names the part that will carry it.
        of runs, with a serial part in wall minutes (*yokedrail architecture*,
        section Budgets). CVSL arcs measure both outputs in one run, and CI
        prints each stage's wall and CPU time.
-     - Partly covered. ``.ci/run`` of commit 22e0897 on a clean clone,
-       pinned to two cores, passed in 13.4 minutes and 25.1 core-minutes
+     - Partly covered. ``.ci/run`` of commit 76688c6 on a clean clone,
+       pinned to two cores, passed in 28.2 minutes and 51.9 core-minutes
        (*Characterisation*, section CI budget). One ngspice run measures
        every output that an input edge moves, so a CVSL arc measures Z and
        ZB together. The projection of the complete library breaks 60

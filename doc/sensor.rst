@@ -479,9 +479,9 @@ not committed. Every figure agreed within 1% or 0.02 ns where both runs converge
      - quiescent_ua 0.016% (ss -55 C)
      - tt at -55 C, which stopped
 
-In the sign-off run above the sensor benches took 44.9 core-minutes, of which the 64 runs of cscd_chain took 29.0
-and the 34 of cscd_one_gate 5.3, with other jobs sharing the cores. signoff/pending lists the excess over the
-budget as plan:budget:sensor_benches.
+In the two-core ``.ci/run`` of commit 76688c6 the sensor benches took 24.0 core-minutes, of which the 64 runs of
+cscd_chain took 14.1 and the 34 of cscd_one_gate 3.9 (*Characterisation*, section CI budget). signoff/pending lists
+the excess over the budget as plan:budget:sensor_benches.
 
 Second simulation
 =================
